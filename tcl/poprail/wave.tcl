@@ -126,19 +126,20 @@ proc ::poprail::wave::threshold {times supply output {from -1e30}} {
     return [value_at $times $supply $edge]
 }
 
-# Number of crossings of level, either way, after 'from'.
+# Number of crossings of level, either way, at or after 'from' (crossing times
+# interpolated between samples).
 proc ::poprail::wave::edges {times values level {from -1e30}} {
     set count 0
-    set previous {}
+    set previousTime {}
     foreach time $times value $values {
-        if {$time < $from} {
-            continue
+        if {$previousTime ne {} && ($previousValue >= $level) != ($value >= $level)} {
+            set share [expr {($level - $previousValue) / double($value - $previousValue)}]
+            if {$previousTime + $share * ($time - $previousTime) >= $from} {
+                incr count
+            }
         }
-        set side [expr {$value >= $level}]
-        if {$previous ne {} && $side != $previous} {
-            incr count
-        }
-        set previous $side
+        set previousTime $time
+        set previousValue $value
     }
     return $count
 }
@@ -195,23 +196,32 @@ proc ::poprail::wave::mean {times values from to} {
     return [expr {$area / ($to - $from)}]
 }
 
-# Time after 'from' until values stay within tolerance (a share of final) of
-# final to the end. Empty when the last sample is still outside.
+# Time after 'from' at which values enter the band of tolerance (a share of
+# final) around final for good, interpolated. Empty when the last sample is
+# still outside.
 proc ::poprail::wave::settle {times values final tolerance from} {
     set band [expr {abs($final) * $tolerance}]
-    set lastOutside {}
+    set entry {}
+    set previousTime {}
     foreach time $times value $values {
-        if {$time >= $from && abs($value - $final) > $band} {
-            set lastOutside $time
+        set outside [expr {abs($value - $final) > $band}]
+        if {$time >= $from && $outside} {
+            set entry {}
+        } elseif {$time >= $from && $entry eq {} && $previousTime ne {} && $previousOutside} {
+            set edge [expr {$previousValue > $final ? $final + $band : $final - $band}]
+            set share [expr {($edge - $previousValue) / double($value - $previousValue)}]
+            set entry [expr {max($from, $previousTime + $share * ($time - $previousTime))}]
+        } elseif {$time >= $from && $entry eq {}} {
+            set entry [expr {max($from, $time)}]
         }
+        set previousTime $time
+        set previousValue $value
+        set previousOutside $outside
     }
-    if {$lastOutside eq {}} {
-        return 0.0
-    }
-    if {$lastOutside == [lindex $times end]} {
+    if {$entry eq {}} {
         return {}
     }
-    return [expr {$lastOutside - $from}]
+    return [expr {$entry - $from}]
 }
 
 # Largest value of 'values' over the samples where 'gate' lies in [low, high].

@@ -1,0 +1,51 @@
+# ==============================================================================
+# trim.tcl  production trim and threshold over temperature
+# ==============================================================================
+
+lappend auto_path [file join [pwd] tcl]
+package require poprail
+
+namespace eval ::poprail::bench {}
+
+# Rising threshold near 'guess': a coarse ramp finds it, a slow one measures it.
+proc ::poprail::bench::measured_threshold {part low high} {
+    set coarse [{*}$part rising $low $high 10e3]
+    if {$coarse eq {}} {
+        error "PGOOD never rose on the coarse ramp from $low to $high V"
+    }
+    set fine [{*}$part rising [expr {$coarse - 0.05}] [expr {$coarse + 0.02}]]
+    if {$fine eq {}} {
+        error "PGOOD never rose on the slow ramp near $coarse V"
+    }
+    return $fine
+}
+
+::poprail::bench::main {
+    set folder  [::poprail::bench::folder]
+    set session [::poprail::bench::session detector "trim bench on the detector" {} \
+        [::poprail::bench::detector_body 16]]
+    set part [::poprail::tester::part $session $folder]
+
+    # untrimmed threshold
+    {*}$part temp 27
+    {*}$part code 16
+    set untrimmed [::poprail::bench::measured_threshold $part 0.85 1.45]
+
+    # production trim at 27 C
+    set code [::poprail::trim::run $part]
+
+    # trimmed threshold over temperature
+    set thresholds {}
+    foreach temp {0 27 70} {
+        {*}$part temp $temp
+        set threshold [::poprail::bench::measured_threshold $part 0.95 1.30]
+        lappend thresholds $threshold
+        ::poprail::bench::figure vrise_${temp}c_v $threshold
+    }
+    ::poprail::spice::stop $session
+
+    ::poprail::bench::figure untrimmed_v  $untrimmed
+    ::poprail::bench::figure code         $code
+    ::poprail::bench::figure code_margin  [::poprail::trim::margin $code]
+    ::poprail::bench::figure error_mv     [::poprail::trim::error_mv $thresholds]
+}

@@ -1,0 +1,128 @@
+# ==============================================================================
+# bench.tcl  shared steps of the command benches
+# ==============================================================================
+
+namespace eval ::poprail::bench {
+    variable folder {}
+}
+
+# ------------------------------------------------------------------------------
+# Run environment
+# ------------------------------------------------------------------------------
+
+# A setting that the sign-off run passes in the environment. A missing one
+# stops the bench, because a figure made without it would not be this corner's.
+proc ::poprail::bench::setting {name} {
+    set key SIGNOFF_[string toupper $name]
+    if {![info exists ::env($key)] || $::env($key) eq {}} {
+        error "the environment holds no $key"
+    }
+    return $::env($key)
+}
+
+proc ::poprail::bench::folder {} {
+    variable folder
+    if {$folder eq {}} {
+        set folder [setting dir]
+        file mkdir $folder
+    }
+    return $folder
+}
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+proc ::poprail::bench::slurp {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Writes a deck from the run's model header, the run's cell netlist, the
+# project files named in 'includes' and a body. The header and netlist are
+# copied in, so the deck stands on its own in the run folder.
+proc ::poprail::bench::deck {name title includes body} {
+    set path [file join [folder] $name.sp]
+    set channel [open $path w]
+    puts $channel "* $title"
+    puts $channel [slurp [setting header]]
+    puts $channel [slurp [setting netlist]]
+    foreach include $includes {
+        puts $channel ".include [file normalize $include]"
+    }
+    puts $channel $body
+    puts $channel ".end"
+    close $channel
+    return $path
+}
+
+proc ::poprail::bench::session {name title includes body} {
+    set path [deck $name $title $includes $body]
+    return [::poprail::spice::start $path [file join [folder] $name.log]]
+}
+
+# ------------------------------------------------------------------------------
+# Stimulus lines
+# ------------------------------------------------------------------------------
+
+# TRIM pins of one instance, each through 100 kohm to VSTORE or VSS. The off
+# resistor of each pair is 1e12 ohm so that the tester can move the code with
+# alter. Prefix names the resistors (rtrim4h ...) and nodes (trim4 ...).
+proc ::poprail::bench::trim_lines {code supply {prefix trim}} {
+    set lines {}
+    foreach bit {4 3 2 1 0} {
+        set high [expr {($code >> $bit) & 1}]
+        set on  $::poprail::tester::drive
+        set off $::poprail::tester::open
+        lappend lines [format "r%s%dh %-8s %s%d %s" $prefix $bit $supply $prefix $bit [expr {$high ? $on : $off}]]
+        lappend lines [format "r%s%dl %s%d %-8s %s" $prefix $bit $prefix $bit 0 [expr {$high ? $off : $on}]]
+    }
+    return [join $lines \n]
+}
+
+# The detector alone, as the tester contacts it: VSTORE forced through a
+# probe resistance, the load switch as PGOOD's load with VLOAD open, and the
+# estimated wire loads of the macro top.
+proc ::poprail::bench::detector_body {code} {
+    return [string map [list @TRIM@ [trim_lines $code vstore]] {
+vforce   force  0      pwl(0 0 1 0)
+rprobe   force  vstore 10
+xvref    vstore 0 vref ibias ready vref
+xladder  vstore 0 vtap pgood trim4 trim3 trim2 trim1 trim0 ladder
+xcomp    vstore 0 vtap vref ibias ready pgood comp
+xlsw     vstore 0 vload pgood ready lsw
+xcw_vtap  vtap  0 cparasitic c=1f
+xcw_vref  vref  0 cparasitic c=3f
+xcw_ibias ibias 0 cparasitic c=3f
+xcw_ready ready 0 cparasitic c=5f
+xcw_pgood pgood 0 cparasitic c=5f
+@TRIM@
+}]
+}
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+proc ::poprail::bench::figure {name value} {
+    if {![string is double -strict $value]} {
+        error "figure $name has no value ('$value')"
+    }
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Runs a bench body and turns any error into a message on stderr and a
+# non-zero exit, so that a bench that could not finish prints no figure.
+proc ::poprail::bench::main {script} {
+    if {[catch {uplevel #0 $script} message options]} {
+        puts stderr "bench failed: $message"
+        puts stderr [dict get $options -errorinfo]
+        exit 1
+    }
+    exit 0
+}
