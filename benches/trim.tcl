@@ -22,7 +22,7 @@ proc ::poprail::bench::measured_threshold {part low high} {
 
 ::poprail::bench::main {
     set folder  [::poprail::bench::folder]
-    set session [::poprail::bench::session detector "trim bench on the detector" {} \
+    set session [::poprail::bench::session detector "trim bench on the detector" {circuits/core.sp} \
         [::poprail::bench::detector_body 16]]
     set part [::poprail::tester::part $session $folder]
 

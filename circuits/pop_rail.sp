@@ -1,5 +1,5 @@
 * ==============================================================================
-* pop_rail.sp  macro top joining the six blocks
+* pop_rail.sp  macro top joining the power path and the core
 * ==============================================================================
 
 .subckt pop_rail RFP RFN VSTORE VSS VLOAD PGOOD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
@@ -7,25 +7,19 @@
 * ------------------------------------------------------------------------------
 * Power path
 * ------------------------------------------------------------------------------
-xrect   RFP RFN VSTORE VSS                         rect
-xarray  VSTORE VSS                                 array
-xlsw    VSTORE VSS VLOAD PGOOD READY               lsw
+xrect   RFP RFN VSTORE VSS                                       rect
+xarray  VSTORE VSS                                               array
+xlsw    VSTORE VSS VLOAD PGOOD READY                             lsw
 
 * ------------------------------------------------------------------------------
-* Power-good detector
+* Detector core
 * ------------------------------------------------------------------------------
-xvref   VSTORE VSS VREF IBIAS READY                vref
-xladder VSTORE VSS VTAP PGOOD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ladder
-xcomp   VSTORE VSS VTAP VREF IBIAS READY PGOOD     comp
+xcore   VSTORE VSS PGOOD READY TRIM4 TRIM3 TRIM2 TRIM1 TRIM0     core
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads between blocks
 * ------------------------------------------------------------------------------
-* VTAP is a node of megohms, so its route is kept short and away from PGOOD.
-xcw_vtap  VTAP  VSS cparasitic c=1f
-xcw_vref  VREF  VSS cparasitic c=3f
-xcw_ibias IBIAS VSS cparasitic c=3f
-xcw_ready READY VSS cparasitic c=5f
-xcw_pgood PGOOD VSS cparasitic c=5f
+xcw_pgood PGOOD VSS cparasitic c=10f
+xcw_ready READY VSS cparasitic c=10f
 
 .ends pop_rail

@@ -85,22 +85,17 @@ proc ::poprail::bench::trim_lines {code supply {prefix trim}} {
     return [join $lines \n]
 }
 
-# The detector alone, as the tester contacts it: VSTORE forced through a
-# probe resistance, the load switch as PGOOD's load with VLOAD open, and the
-# estimated wire loads of the macro top.
+# The detector core and the load switch, as the tester contacts them: VSTORE
+# forced through a probe resistance and VLOAD open. The deck must include
+# circuits/core.sp.
 proc ::poprail::bench::detector_body {code} {
     return [string map [list @TRIM@ [trim_lines $code vstore]] {
 vforce   force  0      pwl(0 0 1 0)
 rprobe   force  vstore 10
-xvref    vstore 0 vref ibias ready vref
-xladder  vstore 0 vtap pgood trim4 trim3 trim2 trim1 trim0 ladder
-xcomp    vstore 0 vtap vref ibias ready pgood comp
+xcore    vstore 0 pgood ready trim4 trim3 trim2 trim1 trim0 core
 xlsw     vstore 0 vload pgood ready lsw
-xcw_vtap  vtap  0 cparasitic c=1f
-xcw_vref  vref  0 cparasitic c=3f
-xcw_ibias ibias 0 cparasitic c=3f
-xcw_ready ready 0 cparasitic c=5f
-xcw_pgood pgood 0 cparasitic c=5f
+xcw_pgood pgood 0 cparasitic c=10f
+xcw_ready ready 0 cparasitic c=10f
 @TRIM@
 }]
 }
