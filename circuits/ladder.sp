@@ -11,7 +11,7 @@
 * ------------------------------------------------------------------------------
 * Trim segments, 1 to 16 units, smallest at the top
 * ------------------------------------------------------------------------------
-xr_t0   VSTORE n1     VSS rhigh w=0.5u l=50.6u  ; 1 unit, 9.8 mV step
+xr_t0   VSTORE n1     VSS rhigh w=0.5u l=50.6u  ; 1 unit, 10.3 mV step
 xr_t1   n1     n2     VSS rhigh w=0.5u l=101.2u  ; 2 units
 xr_t2   n2     n3     VSS rhigh w=0.5u l=202.4u  ; 4 units
 xr_t3   n3     n4     VSS rhigh w=0.5u l=404.8u  ; 8 units
@@ -29,11 +29,11 @@ xs_t4   n5     trimb4 n4     VSTORE sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.
 * Hysteresis segment and fixed top
 * ------------------------------------------------------------------------------
 * Shorting 11 units while HYST is low lowers the falling threshold by
-* VREF * 11 / 46, about 108 mV, at every code.
+* VREF * 11 / 46, about 113 mV, at every code.
 xr_h    n5     n6     VSS rhigh w=0.5u l=556.6u  ; 11 units
 xs_h    n6     HYST   n5     VSTORE sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xr_top1 n6     n7     VSS rhigh w=0.5u l=1012u  ; 20 units
-xr_top2 n7     VTAP   VSS rhigh w=0.5u l=1012u  ; 20 units
+xr_top1 n6     n7     VSS rhigh w=0.5u l=910.8u  ; 18 units, code 16 at 1.10 V
+xr_top2 n7     VTAP   VSS rhigh w=0.5u l=860.2u  ; 17 units
 
 * ------------------------------------------------------------------------------
 * Bottom, 46 units

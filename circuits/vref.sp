@@ -1,0 +1,82 @@
+* ==============================================================================
+* vref.sp  subthreshold MOS reference, bias current and READY
+* ==============================================================================
+* VREF is the gate-source difference of an hv and an lv NMOS at the same
+* current. Their slopes with temperature nearly cancel, and the width of the lv
+* follower trims what is left. The current comes from a beta multiplier whose
+* degeneration is a triode lv stack, so VREF moves only with the log of it.
+
+.subckt vref VSTORE VSS VREF IBIAS READY
+
+* ------------------------------------------------------------------------------
+* Beta multiplier
+* ------------------------------------------------------------------------------
+xm_p1   b      b      VSTORE VSTORE sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; long, 0.35 V diode
+xm_p2   a      b      VSTORE VSTORE sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; matches xm_p1
+xm_a    a      a      VSS    VSS    sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; hv gate-source term
+xm_b    b      a      x      VSS    sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; K = 8, 70 mV across the stack
+
+* The stack's gates sit on VREF, so its resistance tracks the follower and the
+* current stays near 18 nA from 0 to 70 C.
+xm_r1   x      VREF   r1     VSS    sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 20 squares each
+xm_r2   r1     VREF   r2     VSS    sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_r3   r2     VREF   r3     VSS    sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_r4   r3     VREF   r4     VSS    sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_r5   r4     VREF   r5     VSS    sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_r6   r5     VREF   r6     VSS    sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_r7   r6     VREF   r7     VSS    sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_r8   r7     VREF   r8     VSS    sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_r9   r8     VREF   r9     VSS    sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_r10  r9     VREF   r10    VSS    sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_r11  r10    VREF   r11    VSS    sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_r12  r11    VREF   r12    VSS    sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_r13  r12    VREF   r13    VSS    sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_r14  r13    VREF   r14    VSS    sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_r15  r14    VREF   r15    VSS    sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_r16  r15    VREF   VSS    VSS    sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ------------------------------------------------------------------------------
+* Follower and outputs
+* ------------------------------------------------------------------------------
+* The follower sits in an isolated p-well tied to VREF, so its drain sees at
+* most VSTORE - VREF (1.05 V) and it has no body effect.
+xm_f    VSTORE a      VREF   VREF   sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; width sets the tempco
+xiso_f  VREF   VSTORE VSS    isolbox w=12u l=10u
+xm_fs   VREF   a      VSS    VSS    sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; copy of xm_a
+xm_ib   IBIAS  a      VSS    VSS    sg13_hv_nmos w=1.3u l=4u ng=1 as=0.44p ad=0.44p ps=3.28u pd=3.28u  ; about 24 nA, down to 0.45 V
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+* While A is low, SB is high and xm_su pulls B down, which starts the loop at
+* any ramp rate. The sense pull-up is cut by READY, so it draws nothing once
+* the reference is up.
+xm_sp1  sp     VSS    VSTORE VSTORE sg13_hv_pmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u    ; weak sense pull-up
+xm_sp2  sb     READY  sp     VSTORE sg13_hv_pmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xm_snc  sb     VSTORE sn     VSS    sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; shields xm_sn
+xm_sn   sn     a      VSS    VSS    sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; flips near A = 0.3 V
+xm_su1  b      sb     su     VSS    sg13_hv_nmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u    ; start-up current
+xm_su2  su     sb     VSS    VSS    sg13_hv_nmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+
+* ------------------------------------------------------------------------------
+* READY
+* ------------------------------------------------------------------------------
+* T charges with the reference's current less a ratioed copy, and only once
+* the start-up has let go, so READY follows the end of start-up by about
+* 15 us, several time constants of VREF. The hv cascode keeps T low until
+* VSTORE is above about 0.7 V.
+xm_tp   tc     b      VSTORE VSTORE sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; half of xm_p1
+xm_tpc  t      VSS    tc     VSTORE sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; supply gate, protects xm_tp
+xm_tn   t      a      VSS    VSS    sg13_hv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; quarter of xm_a
+xm_tkc  t      VSTORE tk     VSS    sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; shields xm_tk
+xm_tk   tk     VSS    VSS    VSS    sg13_lv_nmos w=0.3u l=4u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u    ; leakage keeper
+xm_tr   t      sb     VSS    VSS    sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; clears T during start-up
+xc_t    t      VSS    cap_cmim w=13u l=13u                                                            ; delay
+
+* Both inverters are skewed toward READY low, the safe state at low VSTORE.
+xm_i1p  rb     t      VSTORE VSTORE sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_i1n  rb     t      VSS    VSS    sg13_hv_nmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xm_i2p  READY  rb     VSTORE VSTORE sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
+xm_i2n  READY  rb     VSS    VSS    sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+.ends vref
