@@ -9,7 +9,7 @@
 namespace eval ::poprail::tester {
     variable supply  1.20     ;# V, power-on level
     variable poweron 10e-6    ;# s, power-on ramp
-    variable ready   80e-6    ;# s, end of the power-on hold
+    variable ready   150e-6   ;# s, end of the power-on hold
     variable clear   0.80     ;# V, below the lowest falling threshold
     variable dwell   5e-6     ;# s, hold at the clear level and at the end
     variable fast    10e3     ;# V/s, ramp between levels

@@ -8,7 +8,7 @@
 
 namespace eval ::poprail::trim {
     variable target 1.10      ;# V, rising threshold after trim
-    variable step   0.0099    ;# V, nominal threshold step of one code
+    variable step   0.0103    ;# V, nominal threshold step of one code
     variable bits   5
     variable temp   27        ;# C, trim temperature
 }

@@ -1,0 +1,92 @@
+hyst  PGOOD thresholds on a slow triangle at codes 0, 16 and 31
+* ==============================================================================
+* hyst.sp  rising and falling thresholds and detector latency
+* ==============================================================================
+
+.include $ROOT/circuits/core.sp
+
+* ------------------------------------------------------------------------------
+* Detector core and switch, TRIM through 100 kohm
+* ------------------------------------------------------------------------------
+* After a 150 us power-up hold at 1.20 V, VSTORE falls to 0.80 V and runs a
+* 1 mV/us triangle to 1.35 V and back.
+vstore   vstore 0 pwl(0 0 10u 1.2 150u 1.2 190u 0.8 200u 0.8 750u 1.35 1300u 0.8)
+xcore    vstore 0 pgood ready trim4 trim3 trim2 trim1 trim0 core
+xlsw     vstore 0 vload pgood ready lsw
+xcw_pgood pgood 0 cparasitic c=10f
+xcw_ready ready 0 cparasitic c=10f
+rtrim4h  vstore trim4 1e12
+rtrim4l  trim4  0     100k
+rtrim3h  vstore trim3 1e12
+rtrim3l  trim3  0     100k
+rtrim2h  vstore trim2 1e12
+rtrim2l  trim2  0     100k
+rtrim1h  vstore trim1 1e12
+rtrim1l  trim1  0     100k
+rtrim0h  vstore trim0 1e12
+rtrim0l  trim0  0     100k
+
+.control
+save v(vstore) v(pgood)
+set hmin = 1
+
+* ------------------------------------------------------------------------------
+* Triangle at each code
+* ------------------------------------------------------------------------------
+foreach code 0 16 31
+  if $code eq 16
+    alter @rtrim4h[resistance] = 100k
+    alter @rtrim4l[resistance] = 1e12
+  end
+  if $code eq 31
+    alter @rtrim3h[resistance] = 100k
+    alter @rtrim3l[resistance] = 1e12
+    alter @rtrim2h[resistance] = 100k
+    alter @rtrim2l[resistance] = 1e12
+    alter @rtrim1h[resistance] = 100k
+    alter @rtrim1l[resistance] = 1e12
+    alter @rtrim0h[resistance] = 100k
+    alter @rtrim0l[resistance] = 1e12
+  end
+  tran 100n 1300u 0 0.5u uic
+  let half = 0.5 * v(vstore)
+  meas tran vrise find v(vstore) when v(pgood)=half rise=1 from=200u
+  meas tran vfall find v(vstore) when v(pgood)=half fall=1 from=750u
+  meas tran pg_start find v(pgood) at=200u
+  if pg_start gt 0.2
+    echo "hyst: PGOOD was high at 0.80 V at code $code, no figures"
+    quit 1
+  end
+  let hyst = vrise - vfall
+  echo "hyst: code $code rise $&vrise fall $&vfall"
+  if hyst lt $hmin
+    set hmin = "$&hyst"
+  end
+  set vlast = "$&vrise"
+  if $code eq 16
+    set vrise16 = "$&vrise"
+    set vfall16 = "$&vfall"
+  end
+  destroy all
+end
+
+* ------------------------------------------------------------------------------
+* Latency at code 31 on a 5 mV/us ramp
+* ------------------------------------------------------------------------------
+* The delay is the time from VSTORE passing the slow-ramp threshold to PGOOD
+* at half of VSTORE.
+let vslow = $vlast
+alter @vstore[pwl] = [ 0 0 10u 1.2 150u 1.2 190u 0.8 200u 0.8 310u 1.35 ]
+tran 20n 310u 0 0.1u uic
+let half = 0.5 * v(vstore)
+meas tran tcross when v(vstore)=vslow rise=1 from=200u
+meas tran tedge when v(pgood)=half rise=1 from=200u
+
+let hyst_mv    = $hmin * 1e3
+let vrise_v    = $vrise16
+let vfall_v    = $vfall16
+let latency_us = (tedge - tcross) * 1e6
+print hyst_mv vrise_v vfall_v latency_us
+.endc
+
+.end
