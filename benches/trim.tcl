@@ -7,19 +7,6 @@ package require poprail
 
 namespace eval ::poprail::bench {}
 
-# Rising threshold near 'guess': a coarse ramp finds it, a slow one measures it.
-proc ::poprail::bench::measured_threshold {part low high} {
-    set coarse [{*}$part rising $low $high 10e3]
-    if {$coarse eq {}} {
-        error "PGOOD never rose on the coarse ramp from $low to $high V"
-    }
-    set fine [{*}$part rising [expr {$coarse - 0.05}] [expr {$coarse + 0.02}]]
-    if {$fine eq {}} {
-        error "PGOOD never rose on the slow ramp near $coarse V"
-    }
-    return $fine
-}
-
 ::poprail::bench::main {
     set folder  [::poprail::bench::folder]
     set session [::poprail::bench::session detector "trim bench on the detector" {circuits/core.sp} \

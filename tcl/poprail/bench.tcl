@@ -100,6 +100,59 @@ xcw_ready ready 0 cparasitic c=10f
 }]
 }
 
+# The whole macro as the chip holds it. The deck's body instantiates xdut.
+proc ::poprail::bench::macro_session {name title body} {
+    set includes {circuits/core.sp circuits/pop_rail.sp benches/loads/lmatch.sp}
+    return [session $name $title $includes $body]
+}
+
+# Rectifier stage nodes at their settled levels for a rail at 'supply', so a
+# run with the carrier on need not charge them from 0 V.
+proc ::poprail::bench::rect_ic {supply} {
+    set stage [expr {$supply / 4.0}]
+    set lines {}
+    foreach index {1 2 3} {
+        lappend lines [format ".ic v(xdut.xrect.v%d)=%.4f" $index [expr {$index * $stage}]]
+    }
+    foreach index {1 2 3 4} {
+        lappend lines [format ".ic v(xdut.xrect.a%d)=%.4f v(xdut.xrect.b%d)=%.4f" \
+            $index [expr {$index * $stage}] $index [expr {($index - 1) * $stage}]]
+    }
+    return [join $lines \n]
+}
+
+# ------------------------------------------------------------------------------
+# Trimmed part
+# ------------------------------------------------------------------------------
+
+# Rising threshold: a coarse ramp finds it, a slow one measures it.
+proc ::poprail::bench::measured_threshold {part low high} {
+    set coarse [{*}$part rising $low $high 10e3]
+    if {$coarse eq {}} {
+        error "PGOOD never rose on the coarse ramp from $low to $high V"
+    }
+    set fine [{*}$part rising [expr {$coarse - 0.05}] [expr {$coarse + 0.02}]]
+    if {$fine eq {}} {
+        error "PGOOD never rose on the slow ramp near $coarse V"
+    }
+    return $fine
+}
+
+# Trims the detector of this corner and sample at 27 C, then measures its
+# rising threshold at the corner's own temperature. Returns the code and that
+# threshold.
+proc ::poprail::bench::trimmed_detector {} {
+    set folder  [folder]
+    set session [session detector "detector for the production trim" {circuits/core.sp} \
+        [detector_body 16]]
+    set part [::poprail::tester::part $session $folder]
+    set code [::poprail::trim::run $part]
+    {*}$part temp [setting temp]
+    set threshold [measured_threshold $part 0.95 1.30]
+    ::poprail::spice::stop $session
+    return [list $code $threshold]
+}
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------

@@ -64,10 +64,10 @@ proc ::poprail::spice::send {session command} {
 }
 
 # Runs a transient and writes the vectors to a file, which is read back.
-proc ::poprail::spice::transient {session step stop maxstep vectors path} {
+proc ::poprail::spice::transient {session step stop maxstep vectors path {uic {}}} {
     send $session "destroy all"
     send $session "save [join $vectors]"
-    send $session "tran $step $stop 0 $maxstep"
+    send $session [string trim "tran $step $stop 0 $maxstep $uic"]
     file delete $path
     send $session "wrdata $path [join $vectors]"
     return [::poprail::wave::read $path]
