@@ -58,6 +58,14 @@ test peak-to-peak {peak-to-peak of a window} -body {
     ::poprail::wave::peak_to_peak {0 1 2 3 4} {1.2 1.21 1.19 1.25 1.0} 0 2
 } -result [expr {1.21 - 1.19}]
 
+test minimum-known {smallest value of a window, not of the whole signal} -body {
+    ::poprail::wave::minimum {0 1 2 3 4} {0.05 0.03 0.04 0.02 -0.01} 1 3
+} -result 0.02
+
+test window-outside {a window past the end of the waveform fails} -body {
+    ::poprail::wave::peak_to_peak {0 1 2 3 4} {1.2 1.21 1.19 1.25 1.0} 2 5
+} -returnCodes error -match glob -result {*outside the waveform}
+
 test mean-square {mean of a square wave of duty 25%} -body {
     format %.4f [::poprail::wave::mean {0 1 1 4} {2 2 0 0} 0 4]
 } -result 0.5000

@@ -87,9 +87,12 @@ proc ::poprail::bench::trim_lines {code supply {prefix trim}} {
 
 # The detector core and the load switch, as the tester contacts them: VSTORE
 # forced through a probe resistance and VLOAD open. The deck must include
-# circuits/core.sp.
+# circuits/core.sp. A tighter truncation tolerance is set because repeated
+# probes in one session stalled the time step at the comparator's edge, in the
+# junction diodes of the follower's isolated well.
 proc ::poprail::bench::detector_body {code} {
     return [string map [list @TRIM@ [trim_lines $code vstore]] {
+.option trtol=1
 vforce   force  0      pwl(0 0 1 0)
 rprobe   force  vstore 10
 xcore    vstore 0 pgood ready trim4 trim3 trim2 trim1 trim0 core

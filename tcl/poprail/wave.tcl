@@ -149,6 +149,9 @@ proc ::poprail::wave::edges {times values level {from -1e30}} {
 # ------------------------------------------------------------------------------
 
 proc ::poprail::wave::window {times values from to} {
+    if {[llength $times] == 0 || $from < [lindex $times 0] || $to > [lindex $times end] * (1 + 1e-9)} {
+        error "window from $from to $to lies partly outside the waveform"
+    }
     set inside {}
     foreach time $times value $values {
         if {$time >= $from && $time <= $to} {

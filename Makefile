@@ -1,0 +1,53 @@
+# ==============================================================================
+# Makefile  builds, tests and signs off pop-rail
+# ==============================================================================
+
+SHELL   := /bin/bash
+CONFIGS := $(wildcard signoff/*.toml)
+CORNER  ?= tt
+BENCH   ?= powerup
+CORES   ?= $(shell nproc)
+
+.PHONY: all main sim netlists test signoff pending check clean
+
+all: check
+
+# ------------------------------------------------------------------------------
+# Main job: the whole macro at typical
+# ------------------------------------------------------------------------------
+main: netlists
+	signoff sim signoff/pop_rail.toml powerup --corner tt --out build/main
+
+sim: netlists
+	signoff sim signoff/pop_rail.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
+
+# ------------------------------------------------------------------------------
+# Generated netlists
+# ------------------------------------------------------------------------------
+# The committed ring load must equal what its generator types out.
+build/ring173.sp: benches/loads/ring173.tcl
+	@mkdir -p build
+	tclsh $< > $@
+
+netlists: build/ring173.sp
+	cmp build/ring173.sp benches/loads/ring173.sp
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+test:
+	tclsh tests/all.tcl
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config -j $(CORES) || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+check: netlists test signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,86 @@
+# ==============================================================================
+# ripple.tcl  VSTORE ripple with the ring load running
+# ==============================================================================
+
+lappend auto_path [file join [pwd] tcl]
+package require poprail
+
+namespace eval ::poprail::ripple {
+    variable rail    1.20      ;# V, pre-charged rail
+    variable charge  120e-6    ;# s, bench precharge of the store
+    variable enable  100e-9    ;# s, ring enable after the precharge switch opens
+    variable after   350e-9    ;# s, run after the enable
+    variable edge    100e-12   ;# s, enable edge
+    variable up      0.020     ;# V, largest VSTORE - VLOAD before the enable
+}
+
+# The carrier is off and a bench switch charges the 1 uF store to 1.20 V
+# through the bond wire, then opens. The whole run starts from 0 V because the
+# array's NQS model cannot start from an operating point at a charged rail.
+proc ::poprail::ripple::body {code} {
+    variable rail
+    variable charge
+    variable enable
+    variable edge
+    set on [expr {$charge + $enable}]
+    return [string map [list @RAIL@ $rail @OPEN@ [expr {$charge - 1e-6}] @OFF@ [expr {$charge - 0.99e-6}] \
+        @ON@ $on @HIGH@ [expr {$on + $edge}] \
+        @TRIM@ [::poprail::bench::trim_lines $code vstore]] {
+vsource  src    0 0
+rsourcep src    srcp 25
+rsourcen src    srcn 25
+xmatch   srcp srcn rfp rfn lmatch
+xdut     rfp rfn vstore 0 vload pgood trim4 trim3 trim2 trim1 trim0 pop_rail
+lbond    vstore store 5n
+cstore   store  storex 1u
+resr     storex 0 20m
+vcharge  charge 0 pwl(0 0 5u @RAIL@)
+vopen    open   0 pwl(0 1 @OPEN@ 1 @OFF@ 0)
+scharge  charge store open 0 charger
+.model charger sw vt=0.5 vh=0.1 ron=10 roff=1e12
+xring    vload  0 en ring173
+venable  enable 0 pwl(0 0 @ON@ 0 @HIGH@ @RAIL@)
+renable  enable en 1k
+@TRIM@
+}]
+}
+
+::poprail::bench::main {
+    set folder [::poprail::bench::folder]
+    lassign [::poprail::bench::trimmed_detector] code threshold
+    set on   [expr {$::poprail::ripple::charge + $::poprail::ripple::enable}]
+    set stop [expr {$on + $::poprail::ripple::after}]
+
+    set includes {circuits/core.sp circuits/pop_rail.sp benches/loads/lmatch.sp benches/loads/ring173.sp}
+    set session [::poprail::bench::session ripple "ripple at code $code" $includes \
+        [::poprail::ripple::body $code]]
+    set data [::poprail::spice::transient $session 0.5u $stop 0.5u \
+        {v(vstore) v(pgood) v(vload) v(xdut.xcore.vtap) v(xdut.xcore.vref)} [file join $folder ripple.txt] uic]
+    ::poprail::spice::stop $session
+
+    set times  [::poprail::wave::column $data time]
+    set supply [::poprail::wave::column $data v(vstore)]
+    set pgood  [::poprail::wave::column $data v(pgood)]
+    set vload  [::poprail::wave::column $data v(vload)]
+    set vtap   [::poprail::wave::column $data v(xdut.xcore.vtap)]
+    set vref   [::poprail::wave::column $data v(xdut.xcore.vref)]
+
+    set level [::poprail::wave::value_at $times $supply $on]
+    if {[::poprail::wave::value_at $times $pgood $on] < 0.9 * $level} {
+        error "PGOOD was low before the enable"
+    }
+    if {$level - [::poprail::wave::value_at $times $vload $on] > $::poprail::ripple::up} {
+        error "VLOAD was not within [expr {1e3 * $::poprail::ripple::up}] mV of VSTORE before the enable"
+    }
+
+    set margin {}
+    foreach tap $vtap reference $vref {
+        lappend margin [expr {$tap - $reference}]
+    }
+    set share [::poprail::wave::ratio $pgood $supply]
+
+    ::poprail::bench::figure code        $code
+    ::poprail::bench::figure vpp_mv      [expr {1e3 * [::poprail::wave::peak_to_peak $times $supply $on $stop]}]
+    ::poprail::bench::figure pgood_edges [::poprail::wave::edges $times $share 0.5 $on]
+    ::poprail::bench::figure margin_mv   [expr {1e3 * [::poprail::wave::minimum $times $margin $on $stop]}]
+}
