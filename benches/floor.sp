@@ -5,6 +5,10 @@ floor  lowest VSTORE at which VREF and READY hold, and VREF drift
 
 .include $ROOT/circuits/core.sp
 
+* The junction diodes of the follower's isolated well stall the default time
+* step at the comparator's edges, so the truncation tolerance is tightened.
+.option trtol=1
+
 * ------------------------------------------------------------------------------
 * Detector core and switch at code 16
 * ------------------------------------------------------------------------------

@@ -5,12 +5,17 @@ hyst  PGOOD thresholds on a slow triangle at codes 0, 16 and 31
 
 .include $ROOT/circuits/core.sp
 
+* The junction diodes of the follower's isolated well stall the default time
+* step at the comparator's edges, so the truncation tolerance is tightened.
+.option trtol=1
+
 * ------------------------------------------------------------------------------
 * Detector core and switch, TRIM through 100 kohm
 * ------------------------------------------------------------------------------
-* After a 150 us power-up hold at 1.20 V, VSTORE falls to 0.80 V and runs a
-* 1 mV/us triangle to 1.35 V and back.
-vstore   vstore 0 pwl(0 0 10u 1.2 150u 1.2 190u 0.8 200u 0.8 750u 1.35 1300u 0.8)
+* After a 150 us power-up hold at 1.20 V, VSTORE falls to 0.70 V and runs a
+* 1 mV/us triangle to 1.35 V and back. 0.70 V lies below the falling threshold
+* of code 31 at every corner.
+vstore   vstore 0 pwl(0 0 10u 1.2 150u 1.2 200u 0.7 210u 0.7 860u 1.35 1510u 0.7)
 xcore    vstore 0 pgood ready trim4 trim3 trim2 trim1 trim0 core
 xlsw     vstore 0 vload pgood ready lsw
 xcw_pgood pgood 0 cparasitic c=10f
@@ -48,13 +53,13 @@ foreach code 0 16 31
     alter @rtrim0h[resistance] = 100k
     alter @rtrim0l[resistance] = 1e12
   end
-  tran 100n 1300u 0 0.5u uic
+  tran 100n 1510u 0 0.5u uic
   let half = 0.5 * v(vstore)
-  meas tran vrise find v(vstore) when v(pgood)=half rise=1 from=200u
-  meas tran vfall find v(vstore) when v(pgood)=half fall=1 from=750u
-  meas tran pg_start find v(pgood) at=200u
+  meas tran vrise find v(vstore) when v(pgood)=half rise=1 from=210u
+  meas tran vfall find v(vstore) when v(pgood)=half fall=1 from=860u
+  meas tran pg_start find v(pgood) at=210u
   if pg_start gt 0.2
-    echo "hyst: PGOOD was high at 0.80 V at code $code, no figures"
+    echo "hyst: PGOOD was high at 0.70 V at code $code, no figures"
     quit 1
   end
   let hyst = vrise - vfall
@@ -76,11 +81,11 @@ end
 * The delay is the time from VSTORE passing the slow-ramp threshold to PGOOD
 * at half of VSTORE.
 let vslow = $vlast
-alter @vstore[pwl] = [ 0 0 10u 1.2 150u 1.2 190u 0.8 200u 0.8 310u 1.35 ]
-tran 20n 310u 0 0.1u uic
+alter @vstore[pwl] = [ 0 0 10u 1.2 150u 1.2 200u 0.7 210u 0.7 340u 1.35 ]
+tran 20n 340u 0 0.1u uic
 let half = 0.5 * v(vstore)
-meas tran tcross when v(vstore)=vslow rise=1 from=200u
-meas tran tedge when v(pgood)=half rise=1 from=200u
+meas tran tcross when v(vstore)=vslow rise=1 from=210u
+meas tran tedge when v(pgood)=half rise=1 from=210u
 
 let hyst_mv    = $hmin * 1e3
 let vrise_v    = $vrise16

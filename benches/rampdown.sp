@@ -5,6 +5,10 @@ rampdown  PGOOD and VLOAD while VSTORE collapses at 1 V/ms
 
 .include $ROOT/circuits/core.sp
 
+* The junction diodes of the follower's isolated well stall the default time
+* step at the comparator's edges, so the truncation tolerance is tightened.
+.option trtol=1
+
 * ------------------------------------------------------------------------------
 * Detector core and switch at code 16, 100 kohm on VLOAD
 * ------------------------------------------------------------------------------

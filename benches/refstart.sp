@@ -5,6 +5,10 @@ refstart  reference start-up on a 10 us ramp of VSTORE
 
 .include $ROOT/circuits/core.sp
 
+* The junction diodes of the follower's isolated well stall the default time
+* step at the comparator's edges, so the truncation tolerance is tightened.
+.option trtol=1
+
 * ------------------------------------------------------------------------------
 * Detector core at code 16
 * ------------------------------------------------------------------------------

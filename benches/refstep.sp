@@ -7,6 +7,10 @@ refstep  reference after a 100 mV step of VSTORE
 
 .include $ROOT/circuits/core.sp
 
+* The junction diodes of the follower's isolated well stall the default time
+* step at the comparator's edges, so the truncation tolerance is tightened.
+.option trtol=1
+
 .param vstep = {vdd < 1.19 ? 0.1 : -0.1}
 .param vother = {vdd + vstep}
 

@@ -17,6 +17,8 @@ namespace eval ::poprail::ripple {
 # The carrier is off and a bench switch charges the 1 uF store to 1.20 V
 # through the bond wire, then opens. The whole run starts from 0 V because the
 # array's NQS model cannot start from an operating point at a charged rail.
+# The time step stalled where the switch closes onto the ring, so the
+# truncation tolerance is tightened.
 proc ::poprail::ripple::body {code} {
     variable rail
     variable charge
@@ -26,6 +28,7 @@ proc ::poprail::ripple::body {code} {
     return [string map [list @RAIL@ $rail @OPEN@ [expr {$charge - 1e-6}] @OFF@ [expr {$charge - 0.99e-6}] \
         @ON@ $on @HIGH@ [expr {$on + $edge}] \
         @TRIM@ [::poprail::bench::trim_lines $code vstore]] {
+.option trtol=1
 vsource  src    0 0
 rsourcep src    srcp 25
 rsourcen src    srcn 25
