@@ -13,13 +13,16 @@ namespace eval ::poprail::rampup {
 }
 
 # The macro with the carrier off, charged from 0 V through the bond wire. TRIM
-# comes from a fuse bank on VSTORE through 100 kohm, as in the chip.
+# comes from a fuse bank on VSTORE through 100 kohm, as in the chip. The
+# isolated wells' junction diodes stalled the time step at the comparator's
+# edge, so the truncation tolerance is tightened.
 proc ::poprail::rampup::body {code ramp} {
     variable hold
     variable supply
     set end [expr {$ramp + $hold}]
     return [string map [list @RAMP@ $ramp @END@ $end @SUPPLY@ $supply \
         @TRIM@ [::poprail::bench::trim_lines $code vstore]] {
+.option trtol=1
 vsupply  supply 0 pwl(0 0 @RAMP@ @SUPPLY@ @END@ @SUPPLY@)
 lbond    supply vstore 5n
 vsource  src    0 0
@@ -49,7 +52,7 @@ proc ::poprail::rampup::early {code ramp folder} {
     set supply [::poprail::wave::column $data v(vstore)]
     set pgood  [::poprail::wave::column $data v(pgood)]
     set vload  [::poprail::wave::column $data v(vload)]
-    set rising [::poprail::wave::window $times $supply 0 $ramp]
+    set rising [::poprail::wave::window $times $supply [lindex $times 0] $ramp]
     set shares {}
     foreach output [list $pgood $vload] {
         set share [::poprail::wave::ratio [lrange $output 0 [llength $rising]-1] $rising]

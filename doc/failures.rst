@@ -1,0 +1,194 @@
+======================
+pop-rail design faults
+======================
+
+1 Faults met in the first circuits
+==================================
+
+Each fault below was met while the first circuits were built and simulated
+on the schematic. Each entry gives the symptom, the cause and the fix.
+
+1.1 Reference that never started
+--------------------------------
+
+Symptom
+   The first reference drew about 50 pA and VREF stayed near 0.25 V at
+   typical and slow corners after a 10 us ramp.
+
+Cause
+   Its start-up was a leakage bleed on node B. At tens of picoamperes the
+   loop grows by one e-fold every 30 us or more, so it had not started
+   within the run.
+
+Fix
+   A sense inverter on node A drives a start-up sink on node B while A is
+   low. It works at any ramp rate and its pull-up is cut by READY.
+
+1.2 Start-up that let go too early or too late
+----------------------------------------------
+
+Symptom
+   With a weak sense pull-up, VREF took 50 to 70 us to settle to 1%. With a
+   strong one the start-up stayed on until READY, and VREF was still 10%
+   high when READY rose at 1.5 V.
+
+Cause
+   The sense pull-up was cut by READY, and READY was charged by a current
+   that the start-up itself raised.
+
+Fix
+   The sense pull-up is 0.3/1 um and its pull-down 1/1 um, and the READY
+   capacitor is held discharged while the start-up is active, so READY
+   follows the end of start-up by about 15 us.
+
+1.3 READY on a slow ramp at 0.45 V
+----------------------------------
+
+Symptom
+   On a 60 ms ramp from 0 V, READY followed VSTORE from about 0.45 V, far
+   below the detector's floor.
+
+Cause
+   At that ramp rate the leakage of the READY charging path alone fills the
+   delay capacitor.
+
+Fix
+   An hv PMOS with its gate on VSS sits in the charging path. It conducts
+   only once VSTORE is above about 0.7 V. READY then stays under 4% of
+   VSTORE below 0.40 V at every corner.
+
+1.4 Time step stalled in the isolated well
+------------------------------------------
+
+Symptom
+   Trim probes and the hysteresis triangle stopped with "timestep too
+   small", naming the junction diodes of the follower's isolbox, at the
+   comparator's switching edge.
+
+Cause
+   The kit's isolbox diodes carry 500 kohm series resistors and steep
+   models. With the default truncation tolerance the step control failed on
+   them.
+
+Fix
+   The isolating n-well is tied to VREF with the p-well, so the well
+   junction sits at zero bias. Decks that simulate the detector set
+   trtol = 1. The sign-off options also carry abstol = 1e-14.
+
+1.5 Array kicked the rail at the start of a run
+-----------------------------------------------
+
+Symptom
+   Runs that started from an operating point at a charged rail showed
+   VSTORE jumping from 1.07 V to near 2.9 V within femtoseconds.
+
+Cause
+   The NQS states of the kit's psp103_nqs model are not set by the
+   operating point, so the array's channel charge is inconsistent at the
+   first step. The same run without the array was clean.
+
+Fix
+   powerup and ripple start from 0 V. A bench switch charges the store
+   with the carrier off and opens before the carrier starts or the ring is
+   enabled.
+
+1.6 Ripple run stalled where the switch closed
+----------------------------------------------
+
+Symptom
+   The ripple run stopped with "timestep too small" at VLOAD when PGOOD
+   closed the switch onto the ring.
+
+Cause
+   173 standard cells powered up from 0 V in one step of up to 0.5 us.
+
+Fix
+   The ripple deck sets trtol = 1.
+
+1.7 ESR of the array below Z0 at resonance
+------------------------------------------
+
+Symptom
+   The array's channel resistance is 4.9 ohm at 20 MHz, but its ESR at the
+   bond-wire resonance is only 3.5 ohm against Z0 = 5.0 ohm.
+
+Cause
+   A finger contacted on one side is a distributed RC line. Near 200 MHz
+   it is beyond the frequency at which its resistance is a third of the end
+   to end value.
+
+Fix
+   None yet. Lengths of 3 to 10 um were swept at typical. 8 um gives the
+   lowest rail peak that also keeps a margin to the model's length limit
+   (14.9 ohm behind 5 nH and 1 uF). The ripple row judges the result.
+
+1.8 Early rectifier testbench and match
+---------------------------------------
+
+Symptom
+   The first rect bench printed -0.024 uA, and the first leakage figure was
+   29 nA.
+
+Cause
+   A 10 nH and 0.3 pF match far from resonance, and stage latches started
+   at their midpoint, which charged the coupling capacitors for
+   microseconds.
+
+Fix
+   A 30 nH, Q = 30 match chosen at typical from a grid, and each latch
+   started in its carrier-off state.
+
+1.9 Load switch turn-on
+-----------------------
+
+Symptom
+   With a 600 kohm gate resistor the switch closed in 0.72 us at typical,
+   and the rail dipped by more than the falling-threshold margin allows.
+
+Cause
+   The turn-on time spreads by about 4.6 times from ff_hot to ss_cold.
+
+Fix
+   A 2 Mohm rhigh gate resistor, which gives 1.0 to 4.8 us.
+
+1.10 Testbench faults
+---------------------
+
+Symptom
+   Figures printed from failed steps, or no figures at all.
+
+Cause
+   In ngspice a failed analysis leaves the previous plot current, a failed
+   let keeps its old value, "destroy all" removes the vectors that a loop
+   keeps, and "ac lin 2" returns one point.
+
+Fix
+   Every value starts invalid and is taken only after its analysis ran,
+   values kept across analyses are shell variables, and frequency lists use
+   enough points.
+
+1.11 Clear level of the hysteresis triangle
+-------------------------------------------
+
+Symptom
+   At ff_hot and code 31 PGOOD was still high at the 0.80 V bottom of the
+   triangle.
+
+Cause
+   The falling threshold of code 31 is 0.798 V there.
+
+Fix
+   The triangle and the latency ramp start from 0.70 V.
+
+1.12 Floor criterion
+--------------------
+
+Symptom
+   The floor bench gave 0.94 V at typical.
+
+Cause
+   A 1% band on VREF is narrower than the reference's line regulation
+   (1.7% from 1.20 V down to 0.80 V).
+
+Fix
+   The floor is where VREF leaves 2% of its value at 1.20 V or READY falls.
