@@ -15,7 +15,8 @@ namespace eval ::poprail::rampup {
 # The macro with the carrier off, charged from 0 V through the bond wire. TRIM
 # comes from a fuse bank on VSTORE through 100 kohm, as in the chip. The
 # isolated wells' junction diodes stalled the time step at the comparator's
-# edge, so the truncation tolerance is tightened.
+# edge, so the truncation tolerance is tightened and the step is held under a
+# 20000th of the ramp.
 proc ::poprail::rampup::body {code ramp} {
     variable hold
     variable supply
@@ -44,7 +45,7 @@ proc ::poprail::rampup::early {code ramp folder} {
     variable high
     set session [::poprail::bench::macro_session rampup_$code "rampup at code $code" [body $code $ramp]]
     set stop [expr {$ramp + $hold}]
-    set data [::poprail::spice::transient $session [expr {$ramp / 2e4}] $stop [expr {$ramp / 2e3}] \
+    set data [::poprail::spice::transient $session [expr {$ramp / 2e5}] $stop [expr {$ramp / 2e4}] \
         {v(vstore) v(pgood) v(vload)} [file join $folder rampup_$code.txt] uic]
     ::poprail::spice::stop $session
 
