@@ -3,7 +3,7 @@
 # ==============================================================================
 
 SHELL   := /bin/bash
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 BENCH   ?= powerup
 CORES   ?= $(shell nproc)

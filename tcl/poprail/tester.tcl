@@ -16,6 +16,7 @@ namespace eval ::poprail::tester {
     variable slow    0.5e3    ;# V/s, ramp through a threshold
     variable open    1e12     ;# ohm, a fuse-bank output that is off
     variable drive   100e3    ;# ohm, a fuse-bank output that is on
+    variable maxstep 0.1u     ;# s, largest time step of a probe
 }
 
 # Returns the command prefix of a part on an open session.
@@ -74,7 +75,8 @@ proc ::poprail::tester::profile {start stop} {
 proc ::poprail::tester::apply {session folder start stop} {
     lassign [profile $start $stop] points begin end
     ::poprail::spice::send $session "alter @vforce\[pwl\] = \[ $points \]"
-    set data [::poprail::spice::transient $session 100n $end 0.5u {v(vstore) v(pgood)} [file join $folder probe.txt]]
+    variable maxstep
+    set data [::poprail::spice::transient $session 100n $end $maxstep {v(vstore) v(pgood)} [file join $folder probe.txt]]
     return [list $data $begin]
 }
 
