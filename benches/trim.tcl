@@ -22,10 +22,14 @@ namespace eval ::poprail::bench {}
     set code [::poprail::trim::run $part]
 
     # trimmed threshold over temperature
-    set thresholds {}
-    foreach temp {0 27 70} {
+    # (27 C from a coarse and a fine ramp, 0 and 70 C near the 27 C figure)
+    {*}$part temp 27
+    set typical [::poprail::bench::measured_threshold $part 0.95 1.30]
+    set thresholds [list $typical]
+    ::poprail::bench::figure vrise_27c_v $typical
+    foreach temp {0 70} {
         {*}$part temp $temp
-        set threshold [::poprail::bench::measured_threshold $part 0.95 1.30]
+        set threshold [::poprail::bench::threshold_near $part $typical]
         lappend thresholds $threshold
         ::poprail::bench::figure vrise_${temp}c_v $threshold
     }

@@ -192,3 +192,26 @@ Cause
 
 Fix
    The floor is where VREF leaves 2% of its value at 1.20 V or READY falls.
+
+1.13 Trim probes stalled in the well's substrate diode
+------------------------------------------------------
+
+Symptom
+   In the first whole CI run, 4 of the 120 trim samples stopped with
+   "timestep too small" in the substrate diode of the follower's isolbox
+   (douter of its ddnwpsub), at the comparator's edge during a slow ramp.
+
+Cause
+   The kit's substrate diode has a 500 kohm series resistance and no
+   junction charge on its inner node. With steps of up to a few
+   microseconds the step control collapsed there on a few draws. The same
+   probe, run alone from the same deck, finished: only the step sequence
+   of a whole session hit it. A largest step of 0.3 us still stalled 4 of
+   120 samples (trim bench, all three corners).
+
+Fix
+   Every tester probe holds the time step to at most 0.1 us. To pay for
+   the longer run, the tester's power-on hold ends at 100 us (READY came
+   68 us after the start of a 10 us ramp at ss_cold in the refstart bench,
+   schematic, CI run of 2026-12-25), and the trimmed threshold at 0 and
+   70 C is read from one slow ramp 30 mV either side of the 27 C figure.

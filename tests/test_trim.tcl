@@ -32,7 +32,15 @@ proc model::part {operation args} {
         code   { set code [lindex $args 0] }
         temp   { }
         read   { incr reads; return [expr {[lindex $args 0] >= [threshold $code]}] }
-        rising { return [threshold $code] }
+        rising {
+            # PGOOD rises on the ramp only when the threshold lies inside it
+            lassign $args low high
+            set level [threshold $code]
+            if {$level <= $low || $level > $high} {
+                return {}
+            }
+            return $level
+        }
         default { error "no operation $operation" }
     }
 }
@@ -79,6 +87,39 @@ test search-out-of-range {a part whose every code lies above the target ends at 
     model::reset 1.60
     ::poprail::trim::run model::part
 } -result 31
+
+# ------------------------------------------------------------------------------
+# Threshold near an estimate
+# ------------------------------------------------------------------------------
+
+test near-known {a threshold 5 mV above the estimate is found} -body {
+    model::reset 1.105
+    format %.4f [::poprail::bench::threshold_near model::part 1.100]
+} -result 1.1050
+
+test near-edges {thresholds 25 mV either side of the estimate lie inside the window} -body {
+    set found {}
+    foreach top {1.125 1.075} {
+        model::reset $top
+        lappend found [format %.4f [::poprail::bench::threshold_near model::part 1.100]]
+    }
+    set found
+} -result {1.1250 1.0750}
+
+test near-above {a threshold 35 mV above the estimate fails} -body {
+    model::reset 1.135
+    ::poprail::bench::threshold_near model::part 1.100
+} -returnCodes error -match glob -result {*never rose within 30 mV*}
+
+test near-below {a threshold 35 mV below the estimate fails} -body {
+    model::reset 1.065
+    ::poprail::bench::threshold_near model::part 1.100
+} -returnCodes error -match glob -result {*never rose within 30 mV*}
+
+test near-garbled {an estimate that is not a number fails} -body {
+    model::reset 1.105
+    ::poprail::bench::threshold_near model::part none
+} -returnCodes error -match glob -result {*not a number}
 
 # ------------------------------------------------------------------------------
 # Figures

@@ -141,6 +141,20 @@ proc ::poprail::bench::measured_threshold {part low high} {
     return $fine
 }
 
+# Rising threshold near a known estimate, from one slow ramp of 30 mV either
+# side of it: for a part whose threshold has just been measured at another
+# temperature, where the drift is a few millivolts.
+proc ::poprail::bench::threshold_near {part estimate} {
+    if {![string is double -strict $estimate]} {
+        error "estimate '$estimate' is not a number"
+    }
+    set fine [{*}$part rising [expr {$estimate - 0.03}] [expr {$estimate + 0.03}]]
+    if {$fine eq {}} {
+        error "PGOOD was high at or never rose within 30 mV of $estimate V"
+    }
+    return $fine
+}
+
 # Trims the detector of this corner and sample at 27 C, then measures its
 # rising threshold at the corner's own temperature. Returns the code and that
 # threshold.

@@ -9,14 +9,14 @@
 namespace eval ::poprail::tester {
     variable supply  1.20     ;# V, power-on level
     variable poweron 10e-6    ;# s, power-on ramp
-    variable ready   150e-6   ;# s, end of the power-on hold
+    variable ready   100e-6   ;# s, end of the power-on hold (READY by 68 us at ss_cold)
     variable clear   0.80     ;# V, below the lowest falling threshold
     variable dwell   5e-6     ;# s, hold at the clear level and at the end
     variable fast    10e3     ;# V/s, ramp between levels
     variable slow    0.5e3    ;# V/s, ramp through a threshold
     variable open    1e12     ;# ohm, a fuse-bank output that is off
     variable drive   100e3    ;# ohm, a fuse-bank output that is on
-    variable maxstep 0.1u     ;# s, largest time step of a probe
+    variable maxstep 0.1u     ;# s, largest time step of a probe (0.3 us stalled)
 }
 
 # Returns the command prefix of a part on an open session.
