@@ -22,9 +22,56 @@ VLOAD. It has no clock and no register.
 
 The table below gives the figures of the first schematic cut. Every figure
 comes from a schematic simulation (no layout is drawn yet, and no model
-exists yet) and names the corner and the run that made it. RUNS_NOTE
+exists yet) and names the corner and the run that made it. All figures below come from one
+run: CI of 2026-12-25 (`.ci/run`, that is `make check`, on a clean clone,
+signoff 1.6c, 01:32 to 02:07 UTC). "Where" is the corner (tt, ss_cold,
+ff_hot) and, for mismatch rows, the sample; the source of every figure is
+the schematic.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Source | Status |
+|-----|-------|--------------|-------|--------|--------|
+| function_typ | 1.07 to 1.13 V | 1.1258 V | tt | schematic | met |
+| function | at least 1 V | 1.156 V | ss_cold | schematic | met |
+| ripple | at most 15 mV | 1.3093 mV | ff_hot | schematic | met |
+| pgood_steady | at most 0 edges | 0 edges | all three | schematic | met |
+| model_agreement | at most 5 % | none | - | model, not built | not measured (pending) |
+| delivered_current | at least 13 uA | 31.588 uA | ss_cold | schematic | met |
+| efficiency | at least 18 % | 44.113 % | tt | schematic | met (stretch row) |
+| threshold_trimmed | at most 30 mV | 7.8617 mV | ss_cold sample 34 | schematic | met |
+| threshold_trimmed_tight | at most 15 mV | 7.8617 mV | ss_cold sample 34 | schematic | met (stretch row) |
+| trim_range | at least 1 code | 11 codes | ss_cold sample 27 | schematic | met |
+| untrimmed_threshold | no limit | 1.0862 V | tt, 3 sigma of 40 samples | schematic | measured (stretch row) |
+| pgood_low_rising | at most 10 % | 4.4596 % | ss_cold, 0.1 ms ramp | schematic | met |
+| hysteresis | at least 60 mV | 126.98 mV | ff_hot | schematic | met |
+| startup | at most 50 us | 36.811 us | ss_cold | schematic | met |
+| stability | at most 20 us | 0 us | all three | schematic | met |
+| quiescent_current | at most 1 uA | 0.24813 uA | tt | schematic | met |
+| pgood_low_slow_charge (project) | at most 10 % | 0.070255 % | ss_cold, 60 ms ramp | schematic | met |
+| pgood_low_falling (project) | at most 10 % | 0.049325 % | ff_hot | schematic | met |
+| detector_floor (project) | at most 0.80 V | 0.74094 V | ff_hot | schematic | met |
+| reference_drift (project) | at most 100 ppm/K | 30.412 ppm/K | ff_hot | schematic | met |
+| array_model (project) | at most 20 % | 7.2295 % | ff_hot | schematic | met |
+| switch_drop (project) | at most 10 mV | 9.422 mV | ss_cold | schematic | met |
+| switch_leakage (project) | at most 50 nA | 2.6327 nA | ff_hot | schematic | met |
+
+Notes on the table, from the same run:
+
+- The specification holds threshold_trimmed, hysteresis, pgood_low_rising
+  and quiescent_current to the extracted core. No layout is drawn yet, so
+  these rows are judged on the schematic; the drawn core stands in
+  `signoff/pending`.
+- stability is 0 us because VREF never leaves its 1% band after the 100 mV
+  step of VSTORE (refstep).
+- The trimmed codes over the 120 samples are 15 to 19 at tt, 17 to 20 at
+  ss_cold and 12 to 16 at ff_hot; untrimmed thresholds at code 16 span
+  1.056 to 1.154 V over the three corners (3 sigma).
+- PGOOD rises at 1.1258 V at tt in the whole macro, 25.8 mV above the trim
+  target, because VSTORE climbs at about 5 mV/us on the 5 nF bench store and
+  the detector's latency is 2.86 us at tt (hyst). On the tester's slow ramp
+  the same trimmed detector (code 17) rose at 1.0999 V in that run: powerup
+  started 25 mV below it, at 1.0749 V.
+- The ripple run's smallest comparator input margin (margin_mv) is
+  103.9 mV at tt, 104.8 mV at ss_cold and 99.0 mV at ff_hot.
 
 Rows that are not met, and parts that are not built, are listed in
 `signoff/pending`, which CI prints.
@@ -90,4 +137,27 @@ netlist against its generator, runs the Tcl tests, runs `signoff run` on each
 configuration and prints `signoff/pending`. While designing, one bench at one
 corner is run with `make sim BENCH=hyst CORNER=tt`.
 
-CI_TIMES
+## 5 Run times
+
+Times of the CI run of 2026-12-25 (`.ci/run` on a clean clone, 8 cores,
+all eight busy) and of single runs at tt made the same day with only two
+runs on the machine. Each time is read from the run folders' file times or
+from `/usr/bin/time`.
+
+| Run                               | Time                                  | Budget (architecture)    |
+|-----------------------------------|---------------------------------------|--------------------------|
+| whole CI (`.ci/run`)              | 34.7 min wall, 261 CPU-min            | 30 min on 8 cores (aim)  |
+| powerup, tt, alone (`make main`)  | 21.3 min (1276 s user)                | 15 min                   |
+| ripple, tt, alone                 | 17.7 min (1064 s user)                | 15 min                   |
+| powerup in CI, tt / ss_cold / ff_hot | 22.7 / 23.1 / 21.6 min             | 15 min                   |
+| ripple in CI, tt / ss_cold / ff_hot  | 18.6 / 15.4 / 21.2 min             | 15 min                   |
+| trim in CI, one sample            | 57 s on average, 74 s at most (120 samples) | 30 s               |
+| rampup in CI, 0.1 ms / 10 and 60 ms ramps | up to 4.9 min / 1.3 to 1.5 min | 1 min                    |
+| every other bench in CI           | under 25 s a run                      | 30 s to 1 min            |
+
+The whole CI, the powerup and ripple runs, the trim samples and the
+rampup runs are over their budgets; they stand in `signoff/pending`
+(ci_time, run_budgets). Each powerup, ripple and rampup run includes its
+own trim search of about 35 s. With the carrier on, powerup takes about 35
+time steps a carrier cycle under the sign-off's relative tolerance of 1e-4.
+
