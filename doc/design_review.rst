@@ -128,8 +128,9 @@ against the design as built, and the ones that held are entered below.
      - The port table did not say where the fuse bank is supplied. A bank
        on VLOAD reads 00000 at every power-up and defeats the trim.
      - The README's port section states, and the datasheet is to state,
-       that the fuse bank and its trial-code override run from VSTORE and hold TRIM valid before VSTORE reaches 0.9 V,
-       without PGOOD or a clock. Every bench drives TRIM through 100 kohm
+       that the fuse bank and its trial-code override run from VSTORE and
+       hold TRIM valid before VSTORE reaches 0.9 V, without PGOOD or a
+       clock. Every bench drives TRIM through 100 kohm
        from VSTORE or VSS, as a current-limited bank would.
      - rampup, powerup, ripple and the trim procedure
    * - 3

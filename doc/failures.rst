@@ -73,7 +73,10 @@ Cause
 Fix
    The isolating n-well is tied to VREF with the p-well, so the well
    junction sits at zero bias. Decks that simulate the detector set
-   trtol = 1. The sign-off options also carry abstol = 1e-14.
+   trtol = 1. The sign-off options also carry abstol = 1e-14. The rampup
+   runs also hold their time step under a 20000th of the ramp (a 2000th
+   before); the run that led to this tighter step was not kept, so its
+   symptom is not recorded here.
 
 1.5 Array kicked the rail at the start of a run
 -----------------------------------------------
@@ -203,8 +206,8 @@ Symptom
 
 Cause
    The kit's substrate diode has a 500 kohm series resistance and no
-   junction charge on its inner node. With steps of up to a few
-   microseconds the step control collapsed there on a few draws. The same
+   junction charge on its inner node. With steps of up to 0.5 us the step
+   control collapsed there on a few draws. The same
    probe, run alone from the same deck, finished: only the step sequence
    of a whole session hit it. A largest step of 0.3 us still stalled 4 of
    120 samples (trim bench, all three corners).

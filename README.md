@@ -22,8 +22,8 @@ VLOAD. It has no clock and no register.
 
 The table below gives the figures of the first schematic cut. Every figure
 comes from a schematic simulation (no layout is drawn yet, and no model
-exists yet) and names the corner and the run that made it. All figures below come from one
-run: CI of 2026-12-25 (`.ci/run`, that is `make check`, on a clean clone,
+exists yet) and names the corner and the run that made it. All figures
+below come from one run: CI of 2026-12-25 (`.ci/run`, that is `make check`, on a clean clone,
 signoff 1.6c, 01:32 to 02:07 UTC). "Where" is the corner (tt, ss_cold,
 ff_hot) and, for mismatch rows, the sample; the source of every figure is
 the schematic.
