@@ -15,7 +15,7 @@ floor  lowest VSTORE at which VREF and READY hold, and VREF drift
 * VSTORE powers up to 1.20 V and then falls at 1 mV/us to 0.50 V. The floor
 * is where VREF leaves 2 % of its value at 1.20 V or READY falls.
 vstore   vstore 0 pwl(0 0 10u 1.2 150u 1.2 850u 0.5)
-xcore    vstore 0 pgood ready trim4 trim3 trim2 trim1 trim0 core
+xcore    vstore 0 pgood ready vref ltap ilim trim4 trim3 trim2 trim1 trim0 core
 xlsw     vstore 0 vload pgood ready lsw
 rtrim4   vstore trim4 100k
 rtrim3   trim3  0     100k
@@ -24,16 +24,16 @@ rtrim1   trim1  0     100k
 rtrim0   trim0  0     100k
 
 .control
-save v(vstore) v(xcore.vref) v(ready)
+save v(vstore) v(vref) v(ready)
 
 * ------------------------------------------------------------------------------
 * Floor on a falling supply
 * ------------------------------------------------------------------------------
 tran 100n 850u 0 0.5u uic
-meas tran vhigh avg v(xcore.vref) from=140u to=150u
+meas tran vhigh avg v(vref) from=140u to=150u
 meas tran rhigh find v(ready) at=150u
 let falling = time gt 150u
-let bad     = falling and ((abs(v(xcore.vref) - vhigh) gt 0.02 * vhigh) or (v(ready) lt 0.5 * v(vstore)))
+let bad     = falling and ((abs(v(vref) - vhigh) gt 0.02 * vhigh) or (v(ready) lt 0.5 * v(vstore)))
 let tbad    = vecmin(time * bad + 1 * (1 - bad))
 meas tran vfloor find v(vstore) at=tbad
 let ok = (rhigh gt 1.0) and (tbad lt 850u)
@@ -50,7 +50,7 @@ set vmax = 0
 foreach celsius 0 27 70
   option temp = $celsius
   tran 100n 200u 0 0.5u uic
-  meas tran vt avg v(xcore.vref) from=190u to=200u
+  meas tran vt avg v(vref) from=190u to=200u
   meas tran rt find v(ready) at=200u
   if rt lt 0.5
     echo "floor: READY low at 1.10 V and $celsius C"

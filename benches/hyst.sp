@@ -16,7 +16,7 @@ hyst  PGOOD thresholds on a slow triangle at codes 0, 16 and 31
 * 1 mV/us triangle to 1.35 V and back. 0.70 V lies below the falling threshold
 * of code 31 at every corner.
 vstore   vstore 0 pwl(0 0 10u 1.2 150u 1.2 200u 0.7 210u 0.7 860u 1.35 1510u 0.7)
-xcore    vstore 0 pgood ready trim4 trim3 trim2 trim1 trim0 core
+xcore    vstore 0 pgood ready vref ltap ilim trim4 trim3 trim2 trim1 trim0 core
 xlsw     vstore 0 vload pgood ready lsw
 xcw_pgood pgood 0 cparasitic c=10f
 xcw_ready ready 0 cparasitic c=10f

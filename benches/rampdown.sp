@@ -13,7 +13,7 @@ rampdown  PGOOD and VLOAD while VSTORE collapses at 1 V/ms
 * Detector core and switch at code 16, 100 kohm on VLOAD
 * ------------------------------------------------------------------------------
 vstore   vstore 0 pwl(0 0 10u 1.2 200u 1.2 1400u 0)
-xcore    vstore 0 pgood ready trim4 trim3 trim2 trim1 trim0 core
+xcore    vstore 0 pgood ready vref ltap ilim trim4 trim3 trim2 trim1 trim0 core
 xlsw     vstore 0 vload pgood ready lsw
 xcw_pgood pgood 0 cparasitic c=10f
 xcw_ready ready 0 cparasitic c=10f

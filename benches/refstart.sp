@@ -13,7 +13,7 @@ refstart  reference start-up on a 10 us ramp of VSTORE
 * Detector core at code 16
 * ------------------------------------------------------------------------------
 vstore   vstore 0 pwl(0 0 10u {vdd})
-xcore    vstore 0 pgood ready trim4 trim3 trim2 trim1 trim0 core
+xcore    vstore 0 pgood ready vref ltap ilim trim4 trim3 trim2 trim1 trim0 core
 xlsw     vstore 0 vload pgood ready lsw
 rtrim4   vstore trim4 100k
 rtrim3   trim3  0     100k
@@ -22,18 +22,18 @@ rtrim1   trim1  0     100k
 rtrim0   trim0  0     100k
 
 .control
-save v(xcore.vref) v(ready) v(vstore) vstore#branch
+save v(vref) v(ready) v(vstore) vstore#branch
 tran 20n 300u 0 50n uic
 
 * final values over the last 20 us
-meas tran vfinal avg v(xcore.vref) from=280u to=300u
+meas tran vfinal avg v(vref) from=280u to=300u
 meas tran ifinal avg vstore#branch from=280u to=300u
 meas tran rfinal find v(ready) at=300u
 meas tran vsupply find v(vstore) at=300u
 
 * last sample outside the 1 % band, from the start of the ramp
 let band    = 0.01 * vfinal
-let outside = abs(v(xcore.vref) - vfinal) gt band
+let outside = abs(v(vref) - vfinal) gt band
 let tlast   = vecmax(time * outside)
 let low     = v(ready) lt 0.5 * vsupply
 let tready  = vecmax(time * low)

@@ -18,7 +18,7 @@ refstep  reference after a 100 mV step of VSTORE
 * Detector core at code 16
 * ------------------------------------------------------------------------------
 vstore   vstore 0 pwl(0 0 10u {vdd} 200u {vdd} 200.01u {vother} 350u {vother} 350.01u {vdd})
-xcore    vstore 0 pgood ready trim4 trim3 trim2 trim1 trim0 core
+xcore    vstore 0 pgood ready vref ltap ilim trim4 trim3 trim2 trim1 trim0 core
 xlsw     vstore 0 vload pgood ready lsw
 rload    vload  0 100k
 rtrim4   vstore trim4 100k
@@ -28,21 +28,21 @@ rtrim1   trim1  0     100k
 rtrim0   trim0  0     100k
 
 .control
-save v(xcore.vref) v(ready) v(vstore)
+save v(vref) v(ready) v(vstore)
 tran 10n 500u 0 50n uic
 
 * settled values before each edge
-meas tran vhome avg v(xcore.vref) from=190u to=200u
-meas tran vaway avg v(xcore.vref) from=340u to=350u
-meas tran vback avg v(xcore.vref) from=490u to=500u
+meas tran vhome avg v(vref) from=190u to=200u
+meas tran vaway avg v(vref) from=340u to=350u
+meas tran vback avg v(vref) from=490u to=500u
 meas tran rbefore find v(ready) at=200u
 meas tran vsupply find v(vstore) at=200u
 
 * last sample outside the 1 % band after each edge
 let first   = (time gt 200u) and (time lt 350u)
 let second  = time gt 350u
-let out1    = first and (abs(v(xcore.vref) - vaway) gt 0.01 * vaway)
-let out2    = second and (abs(v(xcore.vref) - vback) gt 0.01 * vback)
+let out1    = first and (abs(v(vref) - vaway) gt 0.01 * vaway)
+let out2    = second and (abs(v(vref) - vback) gt 0.01 * vback)
 let settle1 = vecmax(time * out1) - 200u
 let settle2 = vecmax(time * out2) - 350u
 if settle1 lt 0

@@ -58,7 +58,7 @@ renable  enable en 1k
     set session [::poprail::bench::session ripple "ripple at code $code" $includes \
         [::poprail::ripple::body $code]]
     set data [::poprail::spice::transient $session 0.5u $stop 0.5u \
-        {v(vstore) v(pgood) v(vload) v(xdut.xcore.vtap) v(xdut.xcore.vref)} [file join $folder ripple.txt] uic]
+        {v(vstore) v(pgood) v(vload) v(xdut.xcore.vtap) v(xdut.vref)} [file join $folder ripple.txt] uic]
     ::poprail::spice::stop $session
 
     set times  [::poprail::wave::column $data time]
@@ -66,7 +66,7 @@ renable  enable en 1k
     set pgood  [::poprail::wave::column $data v(pgood)]
     set vload  [::poprail::wave::column $data v(vload)]
     set vtap   [::poprail::wave::column $data v(xdut.xcore.vtap)]
-    set vref   [::poprail::wave::column $data v(xdut.xcore.vref)]
+    set vref   [::poprail::wave::column $data v(xdut.vref)]
 
     set level [::poprail::wave::value_at $times $supply $on]
     if {[::poprail::wave::value_at $times $pgood $on] < 0.9 * $level} {

@@ -4,10 +4,10 @@
 * This is the one cell that is drawn, checked and extracted as a whole, so the
 * wires between its three blocks are part of its layout.
 
-.subckt core VSTORE VSS PGOOD READY TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt core VSTORE VSS PGOOD READY VREF LTAP ILIM TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
-xvref   VSTORE VSS VREF IBIAS READY                              vref
-xladder VSTORE VSS VTAP HYST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0       ladder
+xvref   VSTORE VSS VREF IBIAS ILIM READY                         vref
+xladder VSTORE VSS VTAP LTAP HYST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0  ladder
 xcomp   VSTORE VSS VTAP VREF IBIAS READY PGOOD HYST              comp
 
 * ------------------------------------------------------------------------------

@@ -6,7 +6,7 @@
 * step linear in the code. They are placed next to VSTORE, where the PMOS
 * bypass switches keep at least 0.85 V of gate drive at every threshold.
 
-.subckt ladder VSTORE VSS VTAP HYST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt ladder VSTORE VSS VTAP LTAP HYST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * ------------------------------------------------------------------------------
 * Trim segments, 1 to 16 units, smallest at the top
@@ -38,7 +38,10 @@ xr_top2 n7     VTAP   VSS rhigh w=0.5u l=860.2u  ; 17 units
 * ------------------------------------------------------------------------------
 * Bottom, 46 units
 * ------------------------------------------------------------------------------
-xr_bot1 VTAP   n8     VSS rhigh w=0.5u l=1163.8u  ; 23 units
+* LTAP, 32 units above VSS, reaches VREF near 1.42 V with PGOOD high, which
+* is the limiter's knee. Being on the trimmed ladder, it follows the trim.
+xr_bot1 VTAP   LTAP   VSS rhigh w=0.5u l=708.4u   ; 14 units
+xr_bot3 LTAP   n8     VSS rhigh w=0.5u l=455.4u   ; 9 units
 xr_bot2 n8     VSS    VSS rhigh w=0.5u l=1163.8u  ; 23 units
 
 * ------------------------------------------------------------------------------

@@ -14,7 +14,7 @@ xlsw    VSTORE VSS VLOAD PGOOD READY                             lsw
 * ------------------------------------------------------------------------------
 * Detector core
 * ------------------------------------------------------------------------------
-xcore   VSTORE VSS PGOOD READY TRIM4 TRIM3 TRIM2 TRIM1 TRIM0     core
+xcore   VSTORE VSS PGOOD READY VREF LTAP ILIM TRIM4 TRIM3 TRIM2 TRIM1 TRIM0  core
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads between blocks

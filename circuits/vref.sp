@@ -6,7 +6,7 @@
 * follower trims what is left. The current comes from a beta multiplier whose
 * degeneration is a triode lv stack, so VREF moves only with the log of it.
 
-.subckt vref VSTORE VSS VREF IBIAS READY
+.subckt vref VSTORE VSS VREF IBIAS ILIM READY
 
 * ------------------------------------------------------------------------------
 * Beta multiplier
@@ -46,6 +46,7 @@ xm_f    VSTORE a      VREF   VREF   sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04
 xiso_f  VREF   VREF   VSS    isolbox w=12u l=10u
 xm_fs   VREF   a      VSS    VSS    sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; copy of xm_a
 xm_ib   IBIAS  a      VSS    VSS    sg13_hv_nmos w=1.3u l=4u ng=1 as=0.44p ad=0.44p ps=3.28u pd=3.28u  ; about 24 nA, down to 0.45 V
+xm_il   ILIM   a      VSS    VSS    sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; about 9 nA for the limiter
 
 * ------------------------------------------------------------------------------
 * Start-up

@@ -95,7 +95,7 @@ proc ::poprail::bench::detector_body {code} {
 .option trtol=1
 vforce   force  0      pwl(0 0 1 0)
 rprobe   force  vstore 10
-xcore    vstore 0 pgood ready trim4 trim3 trim2 trim1 trim0 core
+xcore    vstore 0 pgood ready vref ltap ilim trim4 trim3 trim2 trim1 trim0 core
 xlsw     vstore 0 vload pgood ready lsw
 xcw_pgood pgood 0 cparasitic c=10f
 xcw_ready ready 0 cparasitic c=10f
