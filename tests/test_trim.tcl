@@ -97,24 +97,24 @@ test near-known {a threshold 5 mV above the estimate is found} -body {
     format %.4f [::poprail::bench::threshold_near model::part 1.100]
 } -result 1.1050
 
-test near-edges {thresholds 25 mV either side of the estimate lie inside the window} -body {
+test near-edges {thresholds 15 mV either side of the estimate lie inside the window} -body {
     set found {}
-    foreach top {1.125 1.075} {
+    foreach top {1.115 1.085} {
         model::reset $top
         lappend found [format %.4f [::poprail::bench::threshold_near model::part 1.100]]
     }
     set found
-} -result {1.1250 1.0750}
+} -result {1.1150 1.0850}
 
-test near-above {a threshold 35 mV above the estimate fails} -body {
-    model::reset 1.135
+test near-above {a threshold 25 mV above the estimate fails} -body {
+    model::reset 1.125
     ::poprail::bench::threshold_near model::part 1.100
-} -returnCodes error -match glob -result {*never rose within 30 mV*}
+} -returnCodes error -match glob -result {*never rose within 20 mV*}
 
-test near-below {a threshold 35 mV below the estimate fails} -body {
-    model::reset 1.065
+test near-below {a threshold 25 mV below the estimate fails} -body {
+    model::reset 1.075
     ::poprail::bench::threshold_near model::part 1.100
-} -returnCodes error -match glob -result {*never rose within 30 mV*}
+} -returnCodes error -match glob -result {*never rose within 20 mV*}
 
 test near-garbled {an estimate that is not a number fails} -body {
     model::reset 1.105

@@ -87,9 +87,9 @@ proc ::poprail::bench::trim_lines {code supply {prefix trim}} {
 
 # The detector core and the load switch, as the tester contacts them: VSTORE
 # forced through a probe resistance and VLOAD open. The deck must include
-# circuits/core.sp. A tighter truncation tolerance is set because repeated
-# probes in one session stalled the time step at the comparator's edge, in the
-# junction diodes of the follower's isolated well.
+# circuits/core.sp. The truncation tolerance is tightened because with the
+# default one the time step stalls at the comparator's edges (see the
+# failure notes, time step stalls).
 proc ::poprail::bench::detector_body {code} {
     return [string map [list @TRIM@ [trim_lines $code vstore]] {
 .option trtol=1
@@ -128,29 +128,35 @@ proc ::poprail::bench::rect_ic {supply} {
 # Trimmed part
 # ------------------------------------------------------------------------------
 
-# Rising threshold: a coarse ramp finds it, a slow one measures it.
+# Rising threshold: a coarse ramp finds it, a medium one narrows it and a
+# slow one measures it. Each faster ramp reads high by its rate times the
+# detector's latency (at most 4 us), so the next window starts below.
 proc ::poprail::bench::measured_threshold {part low high} {
     set coarse [{*}$part rising $low $high 10e3]
     if {$coarse eq {}} {
         error "PGOOD never rose on the coarse ramp from $low to $high V"
     }
-    set fine [{*}$part rising [expr {$coarse - 0.05}] [expr {$coarse + 0.02}]]
+    set medium [{*}$part rising [expr {$coarse - 0.05}] [expr {$coarse + 0.01}] 2e3]
+    if {$medium eq {}} {
+        error "PGOOD never rose on the medium ramp near $coarse V"
+    }
+    set fine [{*}$part rising [expr {$medium - 0.012}] [expr {$medium + 0.004}]]
     if {$fine eq {}} {
-        error "PGOOD never rose on the slow ramp near $coarse V"
+        error "PGOOD never rose on the slow ramp near $medium V"
     }
     return $fine
 }
 
-# Rising threshold near a known estimate, from one slow ramp of 30 mV either
+# Rising threshold near a known estimate, from one slow ramp of 20 mV either
 # side of it: for a part whose threshold has just been measured at another
 # temperature, where the drift is a few millivolts.
 proc ::poprail::bench::threshold_near {part estimate} {
     if {![string is double -strict $estimate]} {
         error "estimate '$estimate' is not a number"
     }
-    set fine [{*}$part rising [expr {$estimate - 0.03}] [expr {$estimate + 0.03}]]
+    set fine [{*}$part rising [expr {$estimate - 0.02}] [expr {$estimate + 0.02}]]
     if {$fine eq {}} {
-        error "PGOOD was high at or never rose within 30 mV of $estimate V"
+        error "PGOOD was high at or never rose within 20 mV of $estimate V"
     }
     return $fine
 }

@@ -3,31 +3,43 @@
 # ==============================================================================
 # The part is one ngspice session on a deck that forces VSTORE through the
 # source vforce and drives each TRIM pin through rtrimNh (to VSTORE) and
-# rtrimNl (to VSS). Every step powers the part up from 0 V, as a tester does
-# after contact, so each probe starts from the same state.
+# rtrimNl (to VSS). As on a tester, the part is powered up once after contact
+# and stays powered: each probe lowers VSTORE to the clear level, then ramps
+# it back, and the transient is paused between probes so that the next probe
+# continues from the same state. A change of temperature needs a new
+# transient, so it powers the part up again.
 
 namespace eval ::poprail::tester {
-    variable supply  1.20     ;# V, power-on level
-    variable poweron 10e-6    ;# s, power-on ramp
-    variable ready   100e-6   ;# s, end of the power-on hold (READY by 68 us at ss_cold)
-    variable clear   0.80     ;# V, below the lowest falling threshold
-    variable dwell   5e-6     ;# s, hold at the clear level and at the end
-    variable fast    10e3     ;# V/s, ramp between levels
-    variable slow    0.5e3    ;# V/s, ramp through a threshold
-    variable open    1e12     ;# ohm, a fuse-bank output that is off
-    variable drive   100e3    ;# ohm, a fuse-bank output that is on
-    variable maxstep 0.1u     ;# s, largest time step of a probe (0.3 us stalled)
+    variable supply   1.20     ;# V, power-on level
+    variable poweron  10e-6    ;# s, power-on ramp
+    variable ready    100e-6   ;# s, end of the power-on hold (READY by 68 us at ss_cold)
+    variable clear    0.77     ;# V, below every falling threshold, above the detector's floor
+    variable dwell    5e-6     ;# s, hold at the clear level and at the end of a probe
+    variable fast     20e3     ;# V/s, ramp between levels
+    variable slow     0.5e3    ;# V/s, ramp through a threshold
+    variable approach 0.010    ;# V, slow ramp below a read level
+    variable open     1e12     ;# ohm, a fuse-bank output that is off
+    variable drive    100e3    ;# ohm, a fuse-bank output that is on
+    variable maxstep  0.5u     ;# s, largest time step of a probe
+    variable horizon  1.0      ;# s, end of the transient, never reached
+
+    # State of each session: temperature, whether powered, time and level
+    # of the last pause, and the number of samples written so far.
+    variable state
 }
 
 # Returns the command prefix of a part on an open session.
 proc ::poprail::tester::part {session folder} {
+    variable state
+    dict set state($session) temp {}
+    dict set state($session) powered 0
     return [list ::poprail::tester::call $session $folder]
 }
 
 proc ::poprail::tester::call {session folder operation args} {
     switch -- $operation {
         code    { return [code $session {*}$args] }
-        temp    { return [::poprail::spice::send $session "option temp=[lindex $args 0]"] }
+        temp    { return [temperature $session {*}$args] }
         read    { return [read $session $folder {*}$args] }
         rising  { return [rising $session $folder {*}$args] }
         default { error "a part has no operation '$operation'" }
@@ -47,67 +59,157 @@ proc ::poprail::tester::code {session value} {
     }
 }
 
-# The forced VSTORE of one probe: power-up, clear, fast ramp to 'start', slow
-# ramp to 'stop', hold. Returns the PWL points and the time the slow ramp begins.
-proc ::poprail::tester::profile {start stop} {
+# The device models take their temperature when a transient starts, so a new
+# temperature powers the part up again at the next probe.
+proc ::poprail::tester::temperature {session value} {
+    variable state
+    if {![string is double -strict $value]} {
+        error "temperature '$value' is not a number"
+    }
+    if {[dict get $state($session) temp] eq $value} {
+        return
+    }
+    ::poprail::spice::send $session "option temp=$value"
+    dict set state($session) temp $value
+    dict set state($session) powered 0
+}
+
+# ------------------------------------------------------------------------------
+# Forced VSTORE
+# ------------------------------------------------------------------------------
+
+# Points of a piecewise-linear VSTORE that starts at 'level' at time 'now'
+# and follows 'moves', each a target level and a rate in V/s (0 holds the
+# level for 'dwell'). Returns the points, the times at which each move ends
+# and the time of the last point.
+proc ::poprail::tester::profile {now level moves} {
+    variable dwell
+    set points [list 0 $level $now $level]
+    set time $now
+    set ends {}
+    foreach {target rate} $moves {
+        if {$rate == 0} {
+            set time [expr {$time + $dwell}]
+        } else {
+            set time [expr {$time + abs($target - $level) / $rate}]
+        }
+        lappend points $time $target
+        lappend ends $time
+        set level $target
+    }
+    return [list $points $ends $time]
+}
+
+# Powers the part from 0 V to the supply and holds it until READY.
+proc ::poprail::tester::power {session} {
+    variable state
     variable supply
     variable poweron
     variable ready
+    variable maxstep
+    variable horizon
+    set send ::poprail::spice::send
+    $send $session "destroy all"
+    $send $session "delete all"
+    $send $session "alter @vforce\[pwl\] = \[ 0 0 $poweron $supply $ready $supply \]"
+    $send $session "save v(vstore) v(pgood)"
+    $send $session "stop when time > $ready"
+    $send $session "tran 100n $horizon 0 $maxstep uic"
+    pause $session $supply
+    dict set state($session) powered 1
+}
+
+# Reads the time and sample count where the transient paused.
+proc ::poprail::tester::pause {session level} {
+    variable state
+    set text [::poprail::spice::send $session "print length(time) time\[length(time) - 1\]"]
+    if {![regexp {length\(time\)\s*=\s*(\S+)} $text -> count]
+        || ![regexp {time\[[^\]]*\]\s*=\s*(\S+)} $text -> now]
+        || ![string is double -strict $count] || ![string is double -strict $now]} {
+        error "the transient did not pause: '[string trim $text]'"
+    }
+    dict set state($session) count [expr {int($count)}]
+    dict set state($session) now $now
+    dict set state($session) level $level
+}
+
+# Runs the moves from where the part stands and returns the samples of this
+# stretch alone, with the times at which each move ended.
+proc ::poprail::tester::run {session folder moves} {
+    variable state
+    if {![dict get $state($session) powered]} {
+        power $session
+    }
+    set now   [dict get $state($session) now]
+    set level [dict get $state($session) level]
+    set first [dict get $state($session) count]
+    lassign [profile $now $level $moves] points ends end
+
+    set send ::poprail::spice::send
+    $send $session "alter @vforce\[pwl\] = \[ $points \]"
+    $send $session "delete all"
+    $send $session "stop when time > $end"
+    $send $session "resume"
+    pause $session [lindex $moves end-1]
+
+    set last [expr {[dict get $state($session) count] - 1}]
+    if {$last <= $first} {
+        error "the transient did not advance"
+    }
+    set path [file join $folder probe.txt]
+    file delete $path
+    $send $session "let stime = time\[$first,$last\]"
+    $send $session "let svstore = v(vstore)\[$first,$last\]"
+    $send $session "let spgood = v(pgood)\[$first,$last\]"
+    $send $session "setscale stime"
+    $send $session "wrdata $path svstore spgood"
+    return [list [::poprail::wave::read $path] $ends]
+}
+
+# ------------------------------------------------------------------------------
+# Probes
+# ------------------------------------------------------------------------------
+
+# PGOOD after a slow ramp to 'level': 1 when high, 0 when low. PGOOD must be
+# low after the clear, or the read would say nothing.
+proc ::poprail::tester::read {session folder level} {
     variable clear
-    variable dwell
     variable fast
     variable slow
-    set points [list 0 0 $poweron $supply $ready $supply]
-    set time [expr {$ready + ($supply - $clear) / $fast}]
-    lappend points $time $clear
-    set time [expr {$time + $dwell}]
-    lappend points $time $clear
-    set time [expr {$time + abs($start - $clear) / $fast}]
-    lappend points $time $start
-    set begin $time
-    set time [expr {$time + abs($stop - $start) / $slow}]
-    lappend points $time $stop
-    set time [expr {$time + $dwell}]
-    lappend points $time $stop
-    return [list $points $begin $time]
-}
-
-proc ::poprail::tester::apply {session folder start stop} {
-    lassign [profile $start $stop] points begin end
-    ::poprail::spice::send $session "alter @vforce\[pwl\] = \[ $points \]"
-    variable maxstep
-    set data [::poprail::spice::transient $session 100n $end $maxstep {v(vstore) v(pgood)} [file join $folder probe.txt]]
-    return [list $data $begin]
-}
-
-# PGOOD after a slow ramp to 'level': 1 when high, 0 when low.
-proc ::poprail::tester::read {session folder level} {
-    variable slow
-    set start [expr {$level - 0.04}]
-    lassign [apply $session $folder $start $level] data
-    set supply [::poprail::wave::column $data v(vstore)]
-    set output [::poprail::wave::column $data v(pgood)]
+    variable approach
+    set moves [list $clear $fast $clear 0 [expr {$level - $approach}] $fast $level $slow $level 0]
+    lassign [run $session $folder $moves] data ends
+    set times  [::poprail::wave::column $data stime]
+    set supply [::poprail::wave::column $data svstore]
+    set output [::poprail::wave::column $data spgood]
+    cleared $times $supply $output [lindex $ends 1]
     return [expr {[lindex $output end] > 0.5 * [lindex $supply end]}]
 }
 
 # Rising threshold on a ramp from 'low' to 'high' at the given rate. Empty when
 # PGOOD was already high at 'low' or never rose.
 proc ::poprail::tester::rising {session folder low high {rate {}}} {
+    variable clear
+    variable fast
     variable slow
-    set saved $slow
-    if {$rate ne {}} {
-        set slow $rate
+    if {$rate eq {}} {
+        set rate $slow
     }
-    try {
-        lassign [apply $session $folder $low $high] data begin
-    } finally {
-        set slow $saved
-    }
-    set times  [::poprail::wave::column $data time]
-    set supply [::poprail::wave::column $data v(vstore)]
-    set output [::poprail::wave::column $data v(pgood)]
+    set moves [list $clear $fast $clear 0 $low $fast $high $rate $high 0]
+    lassign [run $session $folder $moves] data ends
+    set times  [::poprail::wave::column $data stime]
+    set supply [::poprail::wave::column $data svstore]
+    set output [::poprail::wave::column $data spgood]
+    cleared $times $supply $output [lindex $ends 1]
+    set begin [lindex $ends 2]
     if {[::poprail::wave::value_at $times $output $begin] > 0.5 * [::poprail::wave::value_at $times $supply $begin]} {
         return {}
     }
     return [::poprail::wave::threshold $times $supply $output $begin]
+}
+
+proc ::poprail::tester::cleared {times supply output at} {
+    if {[::poprail::wave::value_at $times $output $at] > 0.5 * [::poprail::wave::value_at $times $supply $at]} {
+        error "PGOOD was still high after the clear at [format %.3f [::poprail::wave::value_at $times $supply $at]] V"
+    }
 }

@@ -18,7 +18,7 @@ proc ::poprail::wave::read {path} {
     set lines [split [string trim [::read $channel]] \n]
     close $channel
     set names [string tolower [lindex $lines 0]]
-    if {[llength $names] < 2 || [lindex $names 0] ni {time frequency v-sweep i-sweep temp-sweep}} {
+    if {[llength $names] < 2 || [lindex $names 0] ni {time stime frequency v-sweep i-sweep temp-sweep}} {
         error "waveform file $path has no header of vector names"
     }
     set columns [llength $names]
