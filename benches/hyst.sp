@@ -32,13 +32,13 @@ rtrim0h  vstore trim0 1e12
 rtrim0l  trim0  0     100k
 
 .control
-save v(vstore) v(pgood)
 set hmin = 1
 
 * ------------------------------------------------------------------------------
 * Triangle at each code
 * ------------------------------------------------------------------------------
 foreach code 0 16 31
+  save v(vstore) v(pgood)
   if $code eq 16
     alter @rtrim4h[resistance] = 100k
     alter @rtrim4l[resistance] = 1e12
@@ -76,22 +76,49 @@ foreach code 0 16 31
 end
 
 * ------------------------------------------------------------------------------
-* Latency at code 31 on a 5 mV/us ramp
+* Latency at codes 31 and 16 on a 5 mV/us ramp
 * ------------------------------------------------------------------------------
-* The delay is the time from VSTORE passing the slow-ramp threshold to PGOOD
-* at half of VSTORE.
-let vslow = $vlast
+* The latency runs from VTAP passing VREF to PGOOD at half of VSTORE, so the
+* ladder's own delay is not counted.
 alter @vstore[pwl] = [ 0 0 10u 1.2 150u 1.2 200u 0.7 210u 0.7 340u 1.35 ]
-tran 20n 340u 0 0.1u uic
-let half = 0.5 * v(vstore)
-meas tran tcross when v(vstore)=vslow rise=1 from=210u
-meas tran tedge when v(pgood)=half rise=1 from=210u
+set lmax = 0
+foreach code 31 16
+  if $code eq 16
+    alter @rtrim3h[resistance] = 1e12
+    alter @rtrim3l[resistance] = 100k
+    alter @rtrim2h[resistance] = 1e12
+    alter @rtrim2l[resistance] = 100k
+    alter @rtrim1h[resistance] = 1e12
+    alter @rtrim1l[resistance] = 100k
+    alter @rtrim0h[resistance] = 1e12
+    alter @rtrim0l[resistance] = 100k
+  end
+  save v(vstore) v(pgood) v(xcore.vtap) v(vref)
+  tran 20n 340u 0 0.1u uic
+  let half = 0.5 * v(vstore)
+  let over = v(xcore.vtap) - v(vref)
+  meas tran tcross when over=0 rise=1 from=210u
+  meas tran tedge when v(pgood)=half rise=1 from=210u
+  let lat = (tedge - tcross) * 1e6
+  echo "hyst: code $code latency $&lat us"
+  if $code eq 31
+    set lat31 = "$&lat"
+  else
+    set lat16 = "$&lat"
+  end
+  if lat gt $lmax
+    set lmax = "$&lat"
+  end
+  destroy all
+end
 
-let hyst_mv    = $hmin * 1e3
-let vrise_v    = $vrise16
-let vfall_v    = $vfall16
-let latency_us = (tedge - tcross) * 1e6
-print hyst_mv vrise_v vfall_v latency_us
+let hyst_mv      = $hmin * 1e3
+let vrise_v      = $vrise16
+let vfall_v      = $vfall16
+let latency16_us = $lat16
+let latency31_us = $lat31
+let latency_us   = $lmax
+print hyst_mv vrise_v vfall_v latency16_us latency31_us latency_us
 .endc
 
 .end

@@ -6,25 +6,40 @@ lappend auto_path [file join [pwd] tcl]
 package require poprail
 
 namespace eval ::poprail::rampup {
-    variable hold   400e-6   ;# s, hold at 1.20 V after the ramp
     variable supply 1.20     ;# V, end of the ramp
     variable low    0.40     ;# V, window of the row
     variable high   1.07     ;# V
+    variable chunk  20e-6    ;# s, hold between checks at 1.20 V
+    variable count  20       ;# checks at most
+    variable leak   1e9      ;# ohm, a leaking fuse-bank output, 1.2 nA at 1.20 V
 }
 
-# The macro with the carrier off, charged from 0 V through the bond wire. TRIM
-# comes from a fuse bank on VSTORE through 100 kohm, as in the chip. The
-# isolated wells' junction diodes stalled the time step at the comparator's
-# edge, so the truncation tolerance is tightened and the step is held under a
-# 20000th of the ramp.
-proc ::poprail::rampup::body {code ramp} {
-    variable hold
+# TRIM pins as the fuse bank leaves them: driven to a code through 100 kohm
+# from VSTORE or VSS, open (an unsensed bank), or each leaking to VSTORE.
+proc ::poprail::rampup::pins {mode code} {
+    variable leak
+    switch -- $mode {
+        driven { return [::poprail::bench::trim_lines $code vstore] }
+        open   { return {} }
+        leaky {
+            set lines {}
+            foreach bit {4 3 2 1 0} {
+                lappend lines [format "rtrim%dh vstore trim%d %g" $bit $bit $leak]
+            }
+            return [join $lines \n]
+        }
+        default { error "TRIM pins are driven, open or leaky, not '$mode'" }
+    }
+}
+
+# The macro with the carrier off, charged from 0 V through the bond wire. The
+# time step is held under a thousandth of the ramp, and the truncation
+# tolerance is tightened for the comparator's edges.
+proc ::poprail::rampup::body {pins ramp} {
     variable supply
-    set end [expr {$ramp + $hold}]
-    return [string map [list @RAMP@ $ramp @END@ $end @SUPPLY@ $supply \
-        @TRIM@ [::poprail::bench::trim_lines $code vstore]] {
+    return [string map [list @RAMP@ $ramp @SUPPLY@ $supply @PINS@ $pins] {
 .option trtol=1
-vsupply  supply 0 pwl(0 0 @RAMP@ @SUPPLY@ @END@ @SUPPLY@)
+vsupply  supply 0 pwl(0 0 @RAMP@ @SUPPLY@)
 lbond    supply vstore 5n
 vsource  src    0 0
 rsourcep src    srcp 25
@@ -32,21 +47,33 @@ rsourcen src    srcn 25
 xmatch   srcp srcn rfp rfn lmatch
 xdut     rfp rfn vstore 0 vload pgood trim4 trim3 trim2 trim1 trim0 pop_rail
 rload    vload  0 100k
-@TRIM@
+@PINS@
 }]
 }
 
+proc ::poprail::rampup::started {pgood vstore vload} {
+    return [expr {$pgood > 0.9 * $vstore && $vload > 0.9 * $vstore}]
+}
+
 # Highest share of VSTORE on PGOOD or VLOAD while VSTORE lies in the row's
-# window. At the trimmed code both must be up at the end of the hold, or the
-# part never started and the share says nothing.
-proc ::poprail::rampup::early {code ramp folder} {
-    variable hold
+# window. With 'hold' set, the run goes on at 1.20 V until PGOOD and VLOAD
+# are up, or the part never started and the share says nothing.
+proc ::poprail::rampup::early {name pins ramp folder hold} {
     variable low
     variable high
-    set session [::poprail::bench::macro_session rampup_$code "rampup at code $code" [body $code $ramp]]
-    set stop [expr {$ramp + $hold}]
-    set data [::poprail::spice::transient $session [expr {$ramp / 2e5}] $stop [expr {$ramp / 2e4}] \
-        {v(vstore) v(pgood) v(vload)} [file join $folder rampup_$code.txt] uic]
+    variable chunk
+    variable count
+    set session [::poprail::bench::macro_session $name "rampup, $name" [body $pins $ramp]]
+    set send ::poprail::spice::send
+    $send $session "save v(vstore) v(pgood) v(vload)"
+    $send $session "stop when time > $ramp"
+    $send $session "tran [expr {$ramp / 1e4}] [expr {10 * $ramp + 1e-3}] 0 [expr {$ramp / 1e3}] uic"
+    if {$hold} {
+        ::poprail::spice::advance $session {v(pgood) v(vstore) v(vload)} $chunk $count ::poprail::rampup::started
+    }
+    set path [file join $folder $name.txt]
+    $send $session "wrdata $path v(vstore) v(pgood) v(vload)"
+    set data [::poprail::wave::read $path]
     ::poprail::spice::stop $session
 
     set times  [::poprail::wave::column $data time]
@@ -59,24 +86,28 @@ proc ::poprail::rampup::early {code ramp folder} {
         set share [::poprail::wave::ratio [lrange $output 0 [llength $rising]-1] $rising]
         lappend shares [::poprail::wave::gated_max $share $rising $low $high]
     }
-    set last [lindex $supply end]
-    set up [expr {[lindex $pgood end] > 0.9 * $last && [lindex $vload end] > 0.9 * $last}]
-    return [list [expr {100.0 * [::poprail::wave::worst $shares max]}] $up [lindex $vload end]]
+    return [expr {100.0 * [::poprail::wave::worst $shares max]}]
 }
 
+# The plain run holds the trimmed code and an unsensed bank with its pins
+# open. With the argument 'leaky' it runs the bank leaking into every pin.
 ::poprail::bench::main {
     set folder [::poprail::bench::folder]
     set ramp   [expr {1e-3 * [::poprail::bench::setting ramp_ms]}]
-    lassign [::poprail::bench::trimmed_detector] code threshold
 
-    lassign [::poprail::rampup::early $code $ramp $folder] trimmed up vload_end
-    if {!$up} {
-        error "PGOOD or VLOAD stayed low at 1.20 V after the ramp at code $code"
+    if {$argv eq "leaky"} {
+        set leaky [::poprail::rampup::early rampup_leaky [::poprail::rampup::pins leaky 0] $ramp $folder 0]
+        ::poprail::bench::figure early_pct $leaky
+    } elseif {$argv eq {}} {
+        lassign [::poprail::bench::trimmed_detector] code threshold
+        set trimmed [::poprail::rampup::early rampup_trimmed [::poprail::rampup::pins driven $code] $ramp $folder 1]
+        set open    [::poprail::rampup::early rampup_open [::poprail::rampup::pins open 0] $ramp $folder 0]
+
+        ::poprail::bench::figure code              $code
+        ::poprail::bench::figure early_trimmed_pct $trimmed
+        ::poprail::bench::figure early_open_pct    $open
+        ::poprail::bench::figure early_pct         [::poprail::wave::worst [list $trimmed $open] max]
+    } else {
+        error "rampup takes no argument or 'leaky', not '$argv'"
     }
-    lassign [::poprail::rampup::early 0 $ramp $folder] blank
-
-    ::poprail::bench::figure code            $code
-    ::poprail::bench::figure early_trimmed_pct $trimmed
-    ::poprail::bench::figure early_blank_pct $blank
-    ::poprail::bench::figure early_pct       [::poprail::wave::worst [list $trimmed $blank] max]
 }

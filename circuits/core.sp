@@ -7,7 +7,7 @@
 .subckt core VSTORE VSS PGOOD READY VREF LTAP ILIM TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 xvref   VSTORE VSS VREF IBIAS ILIM READY                         vref
-xladder VSTORE VSS VTAP LTAP HYST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0  ladder
+xladder VSTORE VSS VTAP LTAP HYST READY TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ladder
 xcomp   VSTORE VSS VTAP VREF IBIAS READY PGOOD HYST              comp
 
 * ------------------------------------------------------------------------------

@@ -6,7 +6,7 @@
 * step linear in the code. They are placed next to VSTORE, where the PMOS
 * bypass switches keep at least 0.85 V of gate drive at every threshold.
 
-.subckt ladder VSTORE VSS VTAP LTAP HYST TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt ladder VSTORE VSS VTAP LTAP HYST READY TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 
 * ------------------------------------------------------------------------------
 * Trim segments, 1 to 16 units, smallest at the top
@@ -48,8 +48,18 @@ xr_bot2 n8     VSS    VSS rhigh w=0.5u l=1163.8u  ; 23 units
 * TRIM inputs
 * ------------------------------------------------------------------------------
 * Each pin is held low by a keeper while its inverter output is high, so an
-* open or not yet sensed fuse bank reads 00000 with no static current. The
+* open or not yet sensed fuse bank reads 00000 with no static current. A
+* keeper cannot hold a pin that a leaking bank has already charged before
+* the inverter was powered, so every pin is also cleared until READY. The
 * gate capacitor keeps a floating pin near VSS while VSTORE rises.
+xc_rp   clear  READY  VSTORE VSTORE sg13_hv_pmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xc_rn   clear  READY  VSS    VSS    sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xd_0    TRIM0  clear  VSS    VSS    sg13_hv_nmos w=0.3u l=2u   ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  ; 3.3 uA at 1.2 V, 0.15 uA at 0.7 V, tt
+xd_1    TRIM1  clear  VSS    VSS    sg13_hv_nmos w=0.3u l=2u   ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xd_2    TRIM2  clear  VSS    VSS    sg13_hv_nmos w=0.3u l=2u   ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xd_3    TRIM3  clear  VSS    VSS    sg13_hv_nmos w=0.3u l=2u   ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xd_4    TRIM4  clear  VSS    VSS    sg13_hv_nmos w=0.3u l=2u   ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+
 xi_p0   trimb0 TRIM0  VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xi_n0   trimb0 TRIM0  VSS    VSS    sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xk_0    TRIM0  trimb0 VSS    VSS    sg13_hv_nmos w=0.3u l=10u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  ; weak, overdriven through 100 kohm

@@ -134,4 +134,27 @@ test column-missing {a vector that was not written fails} -body {
     ::poprail::wave::column $data v(vload)
 } -returnCodes error -match glob -result {no vector v(vload)*}
 
+# ------------------------------------------------------------------------------
+# Cutting a waveform
+# ------------------------------------------------------------------------------
+
+test cut-known {samples after the end are dropped from every vector} -body {
+    set data [dict create time {0 1 2 3} v(a) {5 6 7 8}]
+    set cut [::poprail::wave::cut $data 2]
+    list [dict get $cut time] [dict get $cut v(a)]
+} -result {{0 1 2} {5 6 7}}
+
+test cut-between {an end between samples keeps the sample before it} -body {
+    set data [dict create time {0 1 2 3} v(a) {5 6 7 8}]
+    dict get [::poprail::wave::cut $data 2.5] v(a)
+} -result {5 6 7}
+
+test cut-too-early {an end before the second sample fails} -body {
+    ::poprail::wave::cut [dict create time {0 1 2} v(a) {1 2 3}] 0.5
+} -returnCodes error -match glob -result {fewer than two samples*}
+
+test cut-no-time {a waveform with no time vector fails} -body {
+    ::poprail::wave::cut [dict create v(a) {1 2 3}] 1
+} -returnCodes error -match glob -result {no vector time*}
+
 cleanupTests

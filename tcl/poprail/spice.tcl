@@ -81,3 +81,41 @@ proc ::poprail::spice::stop {session} {
     close $logs($session)
     unset channels($session) logs($session)
 }
+
+# ------------------------------------------------------------------------------
+# Paused transients
+# ------------------------------------------------------------------------------
+
+# Last sample of each vector of a paused or finished transient, as a list.
+proc ::poprail::spice::last {session vectors} {
+    set values {}
+    foreach vector $vectors {
+        send $session "let poprail_last = ${vector}\[length(time) - 1\]"
+        set text [send $session "print poprail_last"]
+        if {![regexp {poprail_last\s*=\s*(\S+)} $text -> value] || ![string is double -strict $value]} {
+            error "no last value of $vector: '[string trim $text]'"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# Resumes a paused transient in steps of 'chunk' seconds until the script
+# 'test', called with the last values of 'vectors' appended, returns true.
+# Gives up after 'count' steps. Returns the time at which the test held.
+proc ::poprail::spice::advance {session vectors chunk count test} {
+    if {![string is double -strict $chunk] || $chunk <= 0} {
+        error "step '$chunk' is not a time in seconds"
+    }
+    for {set step 0} {$step <= $count} {incr step} {
+        set values [last $session [concat time $vectors]]
+        set now [lindex $values 0]
+        if {[{*}$test {*}[lrange $values 1 end]]} {
+            return $now
+        }
+        send $session "delete all"
+        send $session "stop when time > [expr {$now + $chunk}]"
+        send $session "resume"
+    }
+    error "the condition did not hold within $count steps of $chunk s"
+}

@@ -45,6 +45,26 @@ proc ::poprail::wave::read {path} {
     return $data
 }
 
+# The samples of a waveform up to and including time 'end'.
+proc ::poprail::wave::cut {data end} {
+    set times [column $data time]
+    set last -1
+    foreach time $times {
+        if {$time > $end} {
+            break
+        }
+        incr last
+    }
+    if {$last < 1} {
+        error "fewer than two samples up to $end"
+    }
+    set result [dict create]
+    dict for {name values} $data {
+        dict set result $name [lrange $values 0 $last]
+    }
+    return $result
+}
+
 proc ::poprail::wave::column {data name} {
     set key [string tolower $name]
     if {![dict exists $data $key]} {
