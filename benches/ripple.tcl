@@ -7,26 +7,25 @@ package require poprail
 
 namespace eval ::poprail::ripple {
     variable rail    1.20      ;# V, pre-charged rail
-    variable first   20e-6     ;# s, first check of the precharge
-    variable chunk   5e-6      ;# s, precharge between checks
-    variable count   40        ;# checks at most
-    variable open    1e-6      ;# s, precharge switch opens this long before the enable
+    variable start   25e-6     ;# s, PGOOD latency and soft start after READY
     variable enable  100e-9    ;# s, ring enable after the precharge switch opens
     variable after   350e-9    ;# s, run after the enable
     variable edge    100e-12   ;# s, enable edge
     variable up      0.020     ;# V, largest VSTORE - VLOAD before the enable
-    variable horizon 1e-3      ;# s, end of the transient, never reached
 }
 
 # The carrier is off and a bench switch charges the 1 uF store to 1.20 V
-# through the bond wire. The precharge lasts until READY, PGOOD and the soft
-# start have brought VLOAD up, then the switch opens and the ring is enabled.
-# The whole run starts from 0 V because the array's NQS model cannot start
-# from an operating point at a charged rail. The time step stalled where the
-# switch closes onto the ring, so the truncation tolerance is tightened.
-proc ::poprail::ripple::body {code} {
+# through the bond wire. The precharge lasts as long as READY takes at this
+# corner on the tester's power-up, plus the PGOOD latency and the soft start,
+# then the switch opens and the ring is enabled. The whole run starts from
+# 0 V because the array's NQS model cannot start from an operating point at
+# a charged rail. The time step stalled where the switch closes onto the
+# ring, so the truncation tolerance is tightened.
+proc ::poprail::ripple::body {code open on} {
     variable rail
-    return [string map [list @RAIL@ $rail @TRIM@ [::poprail::bench::trim_lines $code vstore]] {
+    variable edge
+    return [string map [list @RAIL@ $rail @OPEN@ $open @OFF@ [expr {$open + 10e-9}] \
+        @ON@ $on @HIGH@ [expr {$on + $edge}] @TRIM@ [::poprail::bench::trim_lines $code vstore]] {
 .option trtol=1
 vsource  src    0 0
 rsourcep src    srcp 25
@@ -37,45 +36,30 @@ lbond    vstore store 5n
 cstore   store  storex 1u
 resr     storex 0 20m
 vcharge  charge 0 pwl(0 0 5u @RAIL@)
-vopen    open   0 pwl(0 1 1 1)
+vopen    open   0 pwl(0 1 @OPEN@ 1 @OFF@ 0)
 scharge  charge store open 0 charger
 .model charger sw vt=0.5 vh=0.1 ron=10 roff=1e12
 xring    vload  0 en ring173
-venable  enable 0 pwl(0 0 1 0)
+venable  enable 0 pwl(0 0 @ON@ 0 @HIGH@ @RAIL@)
 renable  enable en 1k
 @TRIM@
 }]
 }
 
-proc ::poprail::ripple::charged {pgood vstore vload} {
-    variable up
-    return [expr {$pgood > 0.9 * $vstore && $vstore - $vload < $up}]
-}
-
 ::poprail::bench::main {
     set folder [::poprail::bench::folder]
-    lassign [::poprail::bench::trimmed_detector] code threshold
+    lassign [::poprail::bench::trimmed_detector] code threshold ready
+    set opened [expr {$ready + $::poprail::ripple::start}]
+    set on     [expr {$opened + $::poprail::ripple::enable}]
+    set stop   [expr {$on + $::poprail::ripple::after}]
 
     set includes {circuits/core.sp circuits/pop_rail.sp benches/loads/lmatch.sp benches/loads/ring173.sp}
     set session [::poprail::bench::session ripple "ripple at code $code" $includes \
-        [::poprail::ripple::body $code]]
+        [::poprail::ripple::body $code $opened $on]]
     set send ::poprail::spice::send
     set vectors {v(vstore) v(pgood) v(vload) v(xdut.xcore.vtap) v(xdut.vref) v(xdut.xcore.xcomp.o1) v(xdut.xcore.xcomp.e1)}
     $send $session "save [join $vectors]"
-    $send $session "stop when time > $::poprail::ripple::first"
-    $send $session "tran 0.5u $::poprail::ripple::horizon 0 0.5u uic"
-    set ready [::poprail::spice::advance $session {v(pgood) v(vstore) v(vload)} \
-        $::poprail::ripple::chunk $::poprail::ripple::count ::poprail::ripple::charged]
-
-    # open the precharge switch, then enable the ring through a real edge
-    set opened [expr {$ready + $::poprail::ripple::open}]
-    set on     [expr {$opened + $::poprail::ripple::enable}]
-    set stop   [expr {$on + $::poprail::ripple::after}]
-    $send $session "alter @vopen\[pwl\] = \[ 0 1 $opened 1 [expr {$opened + 10e-9}] 0 \]"
-    $send $session "alter @venable\[pwl\] = \[ 0 0 $on 0 [expr {$on + $::poprail::ripple::edge}] $::poprail::ripple::rail \]"
-    $send $session "delete all"
-    $send $session "stop when time > $stop"
-    $send $session "resume"
+    $send $session "tran 0.5u $stop 0 0.5u uic"
     set path [file join $folder ripple.txt]
     $send $session "wrdata $path [join $vectors]"
     set data [::poprail::wave::read $path]

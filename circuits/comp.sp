@@ -21,7 +21,7 @@ xm_nd   nbias  nbias  VSS    VSS    sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68
 * First stage
 * ------------------------------------------------------------------------------
 * Output o1 falls when VTAP rises above VREF.
-xm_tail tail   nbias  VSS    VSS    sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; same as diode, tail about IBIAS
+xm_tail tail   nbias  VSS    VSS    sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; twice the diode, tail about 2 IBIAS for the latency
 xm_in1  d1     VREF   tail   VSS    sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; wide and long, offset
 xm_in2  d2     VTAP   tail   VSS    sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; matches xm_in1
 xm_cs1  e1     VSTORE d1     VSS    sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; wide, low Vgs cascode
@@ -34,10 +34,10 @@ xm_ld2  o1     e1     VSTORE VSTORE sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34
 * ------------------------------------------------------------------------------
 * Twice the load device against twice the half-tail current, so o2 switches
 * near the balance point of the first stage.
-xm_p2   p2     o1     VSTORE VSTORE sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 2x xm_ld2
+xm_p2   p2     o1     VSTORE VSTORE sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 2x xm_ld2, small gate on o1
 xm_p2c  o2     VSS    p2     VSTORE sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; keeps p2 above 0.5 V
 xm_n2c  o2     VSTORE n2     VSS    sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; keeps n2 below VSTORE - 0.5 V
-xm_n2   n2     nbias  VSS    VSS    sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; same as tail
+xm_n2   n2     nbias  VSS    VSS    sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; same as tail
 
 * ------------------------------------------------------------------------------
 * Output logic

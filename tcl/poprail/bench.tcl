@@ -162,8 +162,9 @@ proc ::poprail::bench::threshold_near {part estimate} {
 }
 
 # Trims the detector of this corner and sample at 27 C, then measures its
-# rising threshold at the corner's own temperature. Returns the code and that
-# threshold.
+# rising threshold at the corner's own temperature. Returns the code, that
+# threshold and the time from the start of a power-up to READY at this
+# corner.
 proc ::poprail::bench::trimmed_detector {} {
     set folder  [folder]
     set session [session detector "detector for the production trim" {circuits/core.sp} \
@@ -172,8 +173,9 @@ proc ::poprail::bench::trimmed_detector {} {
     set code [::poprail::trim::run $part]
     {*}$part temp [setting temp]
     set threshold [measured_threshold $part 0.95 1.30]
+    set ready [{*}$part ready]
     ::poprail::spice::stop $session
-    return [list $code $threshold]
+    return [list $code $threshold $ready]
 }
 
 # ------------------------------------------------------------------------------

@@ -42,6 +42,7 @@ proc ::poprail::tester::call {session folder operation args} {
         temp    { return [temperature $session {*}$args] }
         read    { return [read $session $folder {*}$args] }
         rising  { return [rising $session $folder {*}$args] }
+        ready   { return [ready $session] }
         default { error "a part has no operation '$operation'" }
     }
 }
@@ -112,11 +113,26 @@ proc ::poprail::tester::power {session} {
     $send $session "destroy all"
     $send $session "delete all"
     $send $session "alter @vforce\[pwl\] = \[ 0 0 $poweron $supply $ready $supply \]"
-    $send $session "save v(vstore) v(pgood)"
+    $send $session "save v(vstore) v(pgood) v(ready)"
     $send $session "stop when time > $ready"
     $send $session "tran 100n $horizon 0 $maxstep uic"
     pause $session $supply
     dict set state($session) powered 1
+
+    set text [$send $session "meas tran poprail_ready when v(ready)=[expr {0.5 * $supply}] rise=1"]
+    if {![regexp {poprail_ready\s*=\s*(\S+)} $text -> time] || ![string is double -strict $time]} {
+        error "READY did not rise during the power-up hold"
+    }
+    dict set state($session) ready $time
+}
+
+# Time from the start of the last power-up to READY at half the supply.
+proc ::poprail::tester::ready {session} {
+    variable state
+    if {![dict exists $state($session) ready]} {
+        error "the part has not been powered up"
+    }
+    return [dict get $state($session) ready]
 }
 
 # Reads the time and sample count where the transient paused.
