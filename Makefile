@@ -8,7 +8,7 @@ CORNER  ?= tt
 BENCH   ?= powerup
 CORES   ?= $(shell nproc)
 
-.PHONY: all main sim netlists test signoff pending check clean
+.PHONY: all main sim offset netlists test signoff pending check clean
 
 all: check
 
@@ -20,6 +20,13 @@ main: netlists
 
 sim: netlists
 	signoff sim signoff/pop_rail.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
+
+# The comparator's input offset over 40 mismatch samples at each corner. Its
+# 3-sigma figure sets the limit of the comparator_margin row.
+offset: netlists
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim signoff/pop_rail.toml offset --corner $$corner --samples 40 --out build/sim/offset_$$corner || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Generated netlists

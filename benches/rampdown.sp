@@ -5,8 +5,8 @@ rampdown  PGOOD and VLOAD while VSTORE collapses at 1 V/ms
 
 .include $ROOT/circuits/core.sp
 
-* The junction diodes of the follower's isolated well stall the default time
-* step at the comparator's edges, so the truncation tolerance is tightened.
+* The time step stalls at the comparator's edges with the default truncation
+* tolerance, so it is tightened.
 .option trtol=1
 
 * ------------------------------------------------------------------------------

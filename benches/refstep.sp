@@ -7,8 +7,8 @@ refstep  reference after a 100 mV step of VSTORE
 
 .include $ROOT/circuits/core.sp
 
-* The junction diodes of the follower's isolated well stall the default time
-* step at the comparator's edges, so the truncation tolerance is tightened.
+* The time step stalls at the comparator's edges with the default truncation
+* tolerance, so it is tightened.
 .option trtol=1
 
 .param vstep = {vdd < 1.19 ? 0.1 : -0.1}

@@ -88,8 +88,7 @@ proc ::poprail::bench::trim_lines {code supply {prefix trim}} {
 # The detector core and the load switch, as the tester contacts them: VSTORE
 # forced through a probe resistance and VLOAD open. The deck must include
 # circuits/core.sp. The truncation tolerance is tightened because with the
-# default one the time step stalls at the comparator's edges (see the
-# failure notes, time step stalls).
+# default one the time step stalls at the comparator's edges.
 proc ::poprail::bench::detector_body {code} {
     return [string map [list @TRIM@ [trim_lines $code vstore]] {
 .option trtol=1
