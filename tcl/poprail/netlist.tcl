@@ -1,0 +1,238 @@
+# ==============================================================================
+# netlist.tcl  SPICE netlist reading and device flattening
+# ==============================================================================
+
+namespace eval ::poprail::netlist {
+    # Nodes that keep their name at every level
+    variable grounds {0 gnd}
+}
+
+# ------------------------------------------------------------------------------
+# Lines
+# ------------------------------------------------------------------------------
+
+# Logical lines of a netlist without a title line: continuations joined,
+# comments and control blocks dropped, lower case as ngspice reads it. Each
+# line is returned with the number of the physical line where it starts.
+proc ::poprail::netlist::lines {text} {
+    set result {}
+    set current {}
+    set start 0
+    set number 0
+    set control 0
+    foreach raw [split [string map {\r {}} $text] \n] {
+        incr number
+        set line [string tolower [string trim $raw]]
+        if {$line eq {} || [string index $line 0] eq "*"} {
+            continue
+        }
+        regsub {(;|\s\$\s).*$} $line {} line
+        set line [string trim $line]
+        if {$control} {
+            if {[regexp {^\.endc\M} $line]} {
+                set control 0
+            }
+            continue
+        }
+        if {[regexp {^\.control\M} $line]} {
+            set control 1
+            continue
+        }
+        if {[string index $line 0] eq "+"} {
+            if {$current eq {}} {
+                error "line $number continues no line"
+            }
+            append current " " [string trim [string range $line 1 end]]
+            continue
+        }
+        if {$current ne {}} {
+            lappend result [list $start $current]
+        }
+        set current $line
+        set start $number
+    }
+    if {$current ne {}} {
+        lappend result [list $start $current]
+    }
+    if {$control} {
+        error "a .control block has no .endc"
+    }
+    return $result
+}
+
+# Words of an element line with "name = value" closed up to "name=value".
+proc ::poprail::netlist::words {line} {
+    regsub -all {\s*=\s*} $line {=} line
+    return [regexp -all -inline {\S+} $line]
+}
+
+# ------------------------------------------------------------------------------
+# Parsing
+# ------------------------------------------------------------------------------
+
+# Instance record of an element line: name, nodes and model, or empty for an
+# element that is neither a subcircuit call nor a MOSFET.
+proc ::poprail::netlist::element {number line} {
+    set words [words $line]
+    set name [lindex $words 0]
+    switch -- [string index $name 0] {
+        x {
+            set positional {}
+            foreach word [lrange $words 1 end] {
+                if {$word eq "params:"} {
+                    break
+                }
+                if {[string first = $word] < 0} {
+                    lappend positional $word
+                }
+            }
+            if {[llength $positional] < 2} {
+                error "line $number: subcircuit call '$name' has no nodes"
+            }
+            return [dict create name $name nodes [lrange $positional 0 end-1] \
+                model [lindex $positional end] line $number]
+        }
+        m {
+            if {[llength $words] < 6} {
+                error "line $number: MOSFET '$name' needs four nodes and a model"
+            }
+            return [dict create name $name nodes [lrange $words 1 4] \
+                model [lindex $words 5] line $number]
+        }
+        default {
+            return {}
+        }
+    }
+}
+
+# Reads a netlist into a dict: subckts (name to a dict of ports and
+# instances), top (the instances outside any subcircuit) and globals.
+proc ::poprail::netlist::parse {text} {
+    set subckts [dict create]
+    set top {}
+    set globals {}
+    set inside {}
+    foreach entry [lines $text] {
+        lassign $entry number line
+        set words [words $line]
+        set keyword [lindex $words 0]
+        switch -glob -- $keyword {
+            .subckt {
+                if {$inside ne {}} {
+                    error "line $number: .subckt inside subcircuit '$inside'"
+                }
+                set inside [lindex $words 1]
+                if {$inside eq {}} {
+                    error "line $number: .subckt without a name"
+                }
+                if {[dict exists $subckts $inside]} {
+                    error "line $number: subcircuit '$inside' is defined twice"
+                }
+                set ports {}
+                foreach word [lrange $words 2 end] {
+                    if {$word eq "params:" || [string first = $word] >= 0} {
+                        break
+                    }
+                    lappend ports $word
+                }
+                dict set subckts $inside [dict create ports $ports instances {} line $number]
+            }
+            .ends {
+                if {$inside eq {}} {
+                    error "line $number: .ends outside a subcircuit"
+                }
+                set inside {}
+            }
+            .global {
+                lappend globals {*}[lrange $words 1 end]
+            }
+            .end {
+                break
+            }
+            .* {
+            }
+            default {
+                set record [element $number $line]
+                if {$record eq {}} {
+                    continue
+                }
+                if {$inside eq {}} {
+                    lappend top $record
+                } else {
+                    dict with subckts $inside {
+                        lappend instances $record
+                    }
+                }
+            }
+        }
+    }
+    if {$inside ne {}} {
+        error "subcircuit '$inside' has no .ends"
+    }
+    return [dict create subckts $subckts top $top globals $globals]
+}
+
+# ------------------------------------------------------------------------------
+# Flattening
+# ------------------------------------------------------------------------------
+
+# Devices of the given models, flattened from the top level. Each is a dict of
+# path (ngspice's instance path, as xdut.xcore.xvref.xm_p2), model and nodes
+# (drain, gate, source, bulk as ngspice names them, as xdut.xcore.xvref.a).
+# A call of a subcircuit that the netlist does not define is a leaf.
+proc ::poprail::netlist::devices {parsed models} {
+    variable grounds
+    set models [string tolower $models]
+    set keep [concat $grounds [dict get $parsed globals]]
+    set found {}
+    flatten $parsed $models $keep [dict get $parsed top] {} {} 0 found
+    return $found
+}
+
+proc ::poprail::netlist::flatten {parsed models keep instances prefix map depth foundName} {
+    upvar 1 $foundName found
+    if {$depth > 50} {
+        error "subcircuits nest more than 50 deep at '$prefix', a call of itself"
+    }
+    set subckts [dict get $parsed subckts]
+    foreach record $instances {
+        set name  [dict get $record name]
+        set model [dict get $record model]
+        set nodes {}
+        foreach node [dict get $record nodes] {
+            lappend nodes [outer $node $keep $prefix $map]
+        }
+        if {$model in $models} {
+            if {[llength $nodes] != 4} {
+                error "line [dict get $record line]: device '$name' of $model has [llength $nodes] nodes, not 4"
+            }
+            lappend found [dict create path $prefix$name model $model nodes $nodes]
+            continue
+        }
+        if {![dict exists $subckts $model]} {
+            continue
+        }
+        set definition [dict get $subckts $model]
+        set ports [dict get $definition ports]
+        if {[llength $ports] != [llength $nodes]} {
+            error "line [dict get $record line]: '$name' gives [llength $nodes] nodes to '$model', which has [llength $ports]"
+        }
+        set inner [dict create]
+        foreach port $ports node $nodes {
+            dict set inner $port $node
+        }
+        flatten $parsed $models $keep [dict get $definition instances] \
+            $prefix$name. $inner [expr {$depth + 1}] found
+    }
+}
+
+# The ngspice name of a node seen from inside the instance at 'prefix'.
+proc ::poprail::netlist::outer {node keep prefix map} {
+    if {$node in $keep} {
+        return $node
+    }
+    if {[dict exists $map $node]} {
+        return [dict get $map $node]
+    }
+    return $prefix$node
+}

@@ -1,0 +1,146 @@
+# ==============================================================================
+# test_rating.tcl  tests of the netlist reading and the device rating
+# ==============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require poprail
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+proc case {name} {
+    return [::poprail::bench::slurp [file join $::cases $name]]
+}
+
+proc summary {devices} {
+    set result {}
+    foreach device $devices {
+        lappend result [dict get $device path] [dict get $device nodes]
+    }
+    return $result
+}
+
+# ------------------------------------------------------------------------------
+# Netlist reading
+# ------------------------------------------------------------------------------
+
+test devices-hierarchical {lv devices of a nested netlist with ngspice's node names} -body {
+    summary [::poprail::rating::devices [case rating_hier.sp]]
+} -result {xdut.xlow.xm_n {xdut.xlow.mid xdut.bias 0 0} xdut.xm_p {out xdut.bias vdd vdd} m1 {out vdd 0 0}}
+
+test devices-flat {lv devices of a flat extracted netlist} -body {
+    summary [::poprail::rating::devices [case rating_flat.sp]]
+} -result {xcore.x1 {xcore.xvref_a xcore.xvref_b vstore vstore} xcore.x2 {vref xcore.xvref_a 0 0}}
+
+test devices-vectors {each node vector once, ground left out} -body {
+    ::poprail::rating::vectors [::poprail::rating::devices [case rating_flat.sp]]
+} -result {v(xcore.xvref_a) v(xcore.xvref_b) v(vstore) v(vref)}
+
+test devices-global {a global node keeps its name inside a subcircuit} -body {
+    summary [::poprail::rating::devices ".global vdd\n.subckt blk a\nxm a vdd vdd vdd sg13_lv_pmos w=1u\n.ends\nx1 n blk\n"]
+} -result {x1.xm {n vdd vdd vdd}}
+
+test devices-three-nodes {a core device with three nodes fails} -body {
+    ::poprail::rating::devices [case rating_nodes.sp]
+} -returnCodes error -match glob -result {*has 3 nodes, not 4}
+
+test devices-port-count {a call with too few nodes fails} -body {
+    ::poprail::rating::devices [case rating_ports.sp]
+} -returnCodes error -match glob -result {*gives 3 nodes to 'blk', which has 4}
+
+test devices-unclosed {a subcircuit with no .ends fails} -body {
+    ::poprail::rating::devices [case rating_unclosed.sp]
+} -returnCodes error -match glob -result {*has no .ends}
+
+test devices-none {a netlist with no core device fails} -body {
+    ::poprail::rating::devices [case rating_none.sp]
+} -returnCodes error -match glob -result {*holds no device*}
+
+test devices-missing {a missing netlist file fails} -body {
+    ::poprail::rating::devices [case rating_absent.sp]
+} -returnCodes error -match glob -result {cannot read*}
+
+test devices-twice {a subcircuit defined twice fails} -body {
+    ::poprail::rating::devices "[case rating_flat.sp]\n[case rating_flat.sp]"
+} -returnCodes error -match glob -result {*defined twice}
+
+test devices-continuation {a continuation with no line before it fails} -body {
+    ::poprail::rating::devices "+ w=1u\nxm a b c d sg13_lv_nmos\n"
+} -returnCodes error -match glob -result {line 1 continues no line}
+
+test devices-recursive {a subcircuit that calls itself fails} -body {
+    ::poprail::rating::devices ".subckt loop a\nxm a a a a sg13_lv_nmos\nxagain a loop\n.ends\nx1 n loop\n"
+} -returnCodes error -match glob -result {*a call of itself}
+
+# ------------------------------------------------------------------------------
+# Stress
+# ------------------------------------------------------------------------------
+
+# Drain, gate and source of device one peak apart at 2 us, where Vds is
+# 1.4 - (-0.1) = 1.5 V. Device two has only its gate moving, to 0.9 V
+# against a source at 0.2 V.
+proc waveform {} {
+    return [dict create \
+        time      {0 1e-6 2e-6 3e-6} \
+        v(d1)     {0 1.0  1.4  0.5} \
+        v(g1)     {0 0.3  0.2  1.1} \
+        v(s1)     {0 0.1 -0.1  0.6} \
+        v(g2)     {0 0.9  0.4  0.2} \
+        v(s2)     {0.2 0.2 0.2 0.2}]
+}
+
+set one [dict create path one model sg13_lv_nmos nodes {d1 g1 s1 0}]
+set two [dict create path two model sg13_lv_pmos nodes {s2 g2 s2 s2}]
+
+test stress-known {worst pair, value and time of a known device} -body {
+    set record [lindex [::poprail::rating::stress [list $one] [waveform]] 0]
+    list [dict get $record pair] [format %.4f [dict get $record value]] [dict get $record time]
+} -result {ds 1.5000 2e-6}
+
+test stress-gate {a gate-source worst, with the source away from ground} -body {
+    set record [lindex [::poprail::rating::stress [list $two] [waveform]] 0]
+    list [dict get $record pair] [format %.4f [dict get $record value]] [dict get $record time]
+} -result {gs 0.7000 1e-6}
+
+test stress-missing {a node with no vector fails} -body {
+    set three [dict create path three model sg13_lv_nmos nodes {d9 g1 s1 0}]
+    ::poprail::rating::stress [list $three] [waveform]
+} -returnCodes error -match glob -result {no vector v(d9)*}
+
+test stress-file {a garbled waveform file fails before any stress is taken} -body {
+    ::poprail::rating::stress [list $one] [::poprail::wave::read [file join $cases wave_garbled.txt]]
+} -returnCodes error -match glob -result {*is not a number}
+
+# ------------------------------------------------------------------------------
+# Worst device
+# ------------------------------------------------------------------------------
+
+test worst-first {the larger of two devices, larger first} -body {
+    set records [::poprail::rating::stress [list $one $two] [waveform]]
+    dict get [::poprail::rating::worst $records] path
+} -result one
+
+test worst-second {the larger of two devices, larger second} -body {
+    set records [::poprail::rating::stress [list $two $one] [waveform]]
+    dict get [::poprail::rating::worst $records] path
+} -result one
+
+test worst-empty {no record fails} -body {
+    ::poprail::rating::worst {}
+} -returnCodes error -result {no device to rate}
+
+test worst-garbled {a record without a number fails} -body {
+    ::poprail::rating::worst [list [dict create path bad pair ds value nan time 0]]
+} -returnCodes error -match glob -result {*not a number}
+
+test over-order {devices over the limit, largest first, in both orders} -body {
+    set low  [dict create path low pair gs value 1.33 time 0]
+    set high [dict create path high pair ds value 1.50 time 0]
+    set safe [dict create path safe pair gd value 1.00 time 0]
+    set first  [lmap record [::poprail::rating::over [list $low $high $safe]] {dict get $record path}]
+    set second [lmap record [::poprail::rating::over [list $high $safe $low]] {dict get $record path}]
+    list $first $second
+} -result {{high low} {high low}}
+
+cleanupTests
