@@ -143,4 +143,32 @@ test over-order {devices over the limit, largest first, in both orders} -body {
     list $first $second
 } -result {{high low} {high low}}
 
+# ------------------------------------------------------------------------------
+# Loop cut
+# ------------------------------------------------------------------------------
+
+test cut-known {gates on node A move to the cut, the diode and other cells stay} -body {
+    lassign [::poprail::netlist::cut [case loop_cut.sp] vref a] text moved
+    set gates {}
+    foreach line [split $text \n] {
+        if {[regexp {^xm_(\S+)\s+\S+\s+(\S+)} $line -> name gate]} {
+            lappend gates $name $gate
+        }
+    }
+    list $moved $gates
+} -result {2 {p b a a b a_loop f a_loop o a}}
+
+test cut-continuation {a continued device line comes back whole} -body {
+    lassign [::poprail::netlist::cut [case loop_cut.sp] vref a] text
+    regexp -line {^xm_a\s+a a vss vss sg13_hv_nmos w=1u l=4u$} $text
+} -result 1
+
+test cut-no-subckt {a netlist without the subcircuit fails} -body {
+    ::poprail::netlist::cut [case loop_cut.sp] nokit a
+} -returnCodes error -result {the netlist defines no subcircuit 'nokit'}
+
+test cut-no-gate {a node that drives no gate fails} -body {
+    ::poprail::netlist::cut [case loop_cut.sp] vref x
+} -returnCodes error -match glob -result {no gate of subcircuit 'vref' sits on node 'x'}
+
 cleanupTests

@@ -236,3 +236,47 @@ proc ::poprail::netlist::outer {node keep prefix map} {
     }
     return $prefix$node
 }
+
+# ------------------------------------------------------------------------------
+# Loop cut
+# ------------------------------------------------------------------------------
+
+# The netlist with the gates on 'node' inside subcircuit 'subckt' moved to
+# node_loop, except the gate of a device whose drain is 'node' (a diode), so
+# that a testbench can drive the cut gates through its own injection. Returns
+# the logical lines of the whole netlist and the number of gates moved.
+proc ::poprail::netlist::cut {text subckt node} {
+    set subckt [string tolower $subckt]
+    set node   [string tolower $node]
+    set result {}
+    set inside 0
+    set found 0
+    set moved 0
+    foreach entry [lines $text] {
+        lassign $entry number line
+        set words [words $line]
+        set keyword [lindex $words 0]
+        if {$keyword eq ".subckt" && [lindex $words 1] eq $subckt} {
+            set inside 1
+            set found 1
+        } elseif {$keyword eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [regexp {^[xm]} $keyword]} {
+            set record [element $number $line]
+            set nodes [dict get $record nodes]
+            if {[regexp {^sg13_(lv|hv)_[np]mos$} [dict get $record model]] && [llength $nodes] == 4
+                    && [lindex $nodes 1] eq $node && [lindex $nodes 0] ne $node} {
+                set line [join [lreplace $words 2 2 ${node}_loop]]
+                incr moved
+            }
+        }
+        lappend result $line
+    }
+    if {!$found} {
+        error "the netlist defines no subcircuit '$subckt'"
+    }
+    if {$moved == 0} {
+        error "no gate of subcircuit '$subckt' sits on node '$node'"
+    }
+    return [list [join $result \n] $moved]
+}
