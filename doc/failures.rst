@@ -218,3 +218,69 @@ Fix
    68 us after the start of a 10 us ramp at ss_cold in the refstart bench,
    schematic, CI run of 2026-12-25), and the trimmed threshold at 0 and
    70 C is read from one slow ramp 30 mV either side of the 27 C figure.
+
+2 Faults met in the rating and loop benches
+===========================================
+
+Each fault below was met while the rating and loop benches of the reference
+were built, on the schematic.
+
+2.1 Rectifier rated by its own start
+------------------------------------
+
+Symptom
+   The first rating runs gave 1.56 to 1.60 V from gate to drain on the
+   stage-4 devices of the rectifier at 0 dBm, within the first 20 ns. From
+   100 ns on the worst pair was 0.76 V at tt.
+
+Cause
+   The carrier started at full amplitude against initialised stages, and
+   the run started from uic, which leaves the inner plates of the kit's MIM
+   capacitors at 0 V, so V3 fell from 1.125 V to 0.27 V in 5 ns.
+
+Fix
+   The carrier rises over 20 ns and the run starts from an operating point
+   under the .ic lines, as the rect testbench does.
+
+2.2 Loop gain around the wrong operating point
+----------------------------------------------
+
+Symptom
+   The operating point of the loop bench had READY low and the READY delay
+   node T at 0.17 V, while a 2 ms transient keeps T at 1.18 V and READY
+   high. A .nodeset did not move it.
+
+Cause
+   Node T has a second DC solution that ngspice's operating point finds.
+
+Fix
+   T is led to VSTORE through 100 Mohm in the testbench, which then draws
+   0.17 nA at tt, and the bench stops when that current passes 1 nA or READY
+   is low.
+
+2.3 Overshoot read from the next kick
+-------------------------------------
+
+Symptom
+   The first loop run printed 83 % overshoot for a response that returned
+   without crossing its level.
+
+Cause
+   The window after the upward kick ran on into the downward kick.
+
+Fix
+   Each kick is judged only until the next one starts.
+
+2.4 Start-up that held on
+-------------------------
+
+Symptom
+   With a weaker sense device xm_sn (0.3/10 um at tt, 0.5/4 um at ff_hot)
+   the reference locked at 3 to 5 uA with READY low.
+
+Cause
+   The sense released the start-up sink only above the settled level of A.
+
+Fix
+   xm_sn stays at 1/1 um. The settling attempt is recorded with its
+   figures in its own document.
