@@ -25,12 +25,12 @@ The table below gives the settling time to 1 % from the start of the ramp.
 =================  ===============  ======================  ======================  ============================
 xm_sn              Release near A   tt                      ss_cold                 ff_hot
 =================  ===============  ======================  ======================  ============================
-1/1 um (kept)      0.30 V           26.7 us                 36.8 us (CI run)        met
+1/1 um (kept)      0.30 V           26.7 us                 36.8 us (CI run)        22.9 us
 0.5/4 um           0.37 V           20.1 us                 36.5 us                 sink never released
 0.3/10 um          0.42 V           sink never released     29.5 us                 not run
 =================  ===============  ======================  ======================  ============================
 
-The runs are in /tmp/h2/refstart_tt0 (1/1 um at tt), /tmp/h2/refstart_tt_a2,
+The runs are in /tmp/h2/refstart_tt0 and /tmp/h2/refstart_ff_hot0 (1/1 um), /tmp/h2/refstart_tt_a2,
 /tmp/h2/refstart_ss_a2 and /tmp/h2/a2_refstart_ff_hot (0.5/4 um), and
 /tmp/h2/refstart_tt_a1 and /tmp/h2/refstart_ss_a1 (0.3/10 um). The ss_cold
 figure of the kept size is from the CI run of 2026-12-25.
