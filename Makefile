@@ -8,7 +8,7 @@ CORNER  ?= tt
 BENCH   ?= powerup
 CORES   ?= $(shell nproc)
 
-.PHONY: all main sim offset netlists test signoff pending check clean
+.PHONY: all main sim offset crossings netlists test signoff pending check clean
 
 all: check
 
@@ -27,6 +27,11 @@ offset: netlists
 	for corner in tt ss_cold ff_hot; do \
 	    signoff sim signoff/pop_rail.toml offset --corner $$corner --samples 40 --out build/sim/offset_$$corner || exit 1; \
 	done
+
+# Each block's shortest testbench at the crossings of the specified ranges,
+# outside CI. Writes doc/crossings.rst.
+crossings: netlists
+	tclsh crossings/run.tcl build/crossings
 
 # ------------------------------------------------------------------------------
 # Generated netlists

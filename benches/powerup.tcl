@@ -51,10 +51,14 @@ scharge  charge store open 0 charger
 }]
 }
 
-# The run ends once PGOOD is high and the switch has brought VLOAD within
-# 20 mV of VSTORE, because nothing after that bears on a figure. The carrier
-# takes about 35 time steps a cycle, so the waveform is written on the
-# transient's 10 ns grid, which runs to its stop time and is cut at the end.
+# The first pause comes before the carrier starts, so that the transient
+# meets the carrier's start as a breakpoint and takes small steps from there.
+# Resumed past it with a 0.5 us step, the steps land on whole carrier
+# periods and the carrier is never seen. The run ends once PGOOD is high and
+# the switch has brought VLOAD within 20 mV of VSTORE, because nothing after
+# that bears on a figure. The carrier takes about 35 time steps a cycle, so
+# the waveform is written on the transient's 10 ns grid, which runs to its
+# stop time and is cut at the end.
 proc ::poprail::powerup::closed {pgood vstore vload} {
     variable settled
     return [expr {$pgood > 0.9 * $vstore && $vstore - $vload < $settled}]
@@ -70,11 +74,11 @@ proc ::poprail::powerup::closed {pgood vstore vload} {
         [::poprail::powerup::body $code $start]]
     set send ::poprail::spice::send
     $send $session "save v(vstore) v(pgood) v(vload) v(xdut.ready)"
-    $send $session "stop when time > $charge"
+    $send $session "stop when time > [expr {$charge - $::poprail::powerup::chunk}]"
     set horizon [expr {$charge + ($::poprail::powerup::count + 2) * $::poprail::powerup::chunk}]
     $send $session "tran 10n $horizon 0 0.5u uic"
     set end [::poprail::spice::advance $session {v(pgood) v(vstore) v(vload)} \
-        $::poprail::powerup::chunk $::poprail::powerup::count ::poprail::powerup::closed
+        $::poprail::powerup::chunk $::poprail::powerup::count ::poprail::powerup::closed]
     set path [file join $folder powerup.txt]
     $send $session "linearize v(vstore) v(pgood) v(vload) v(xdut.ready)"
     $send $session "wrdata $path v(vstore) v(pgood) v(vload) v(xdut.ready)"

@@ -26,7 +26,7 @@ proc ::poprail::ripple::body {code open on} {
     variable edge
     return [string map [list @RAIL@ $rail @OPEN@ $open @OFF@ [expr {$open + 10e-9}] \
         @ON@ $on @HIGH@ [expr {$on + $edge}] @TRIM@ [::poprail::bench::trim_lines $code vstore]] {
-.option trtol=1
+.option trtol=1 klu
 vsource  src    0 0
 rsourcep src    srcp 25
 rsourcen src    srcn 25
