@@ -8,7 +8,7 @@ CORNER  ?= tt
 BENCH   ?= powerup
 CORES   ?= $(shell nproc)
 
-.PHONY: all main sim netlists test signoff pending check clean
+.PHONY: all main sim netlists layout rules test signoff pending check clean
 
 all: check
 
@@ -31,6 +31,19 @@ build/ring173.sp: benches/loads/ring173.tcl
 
 netlists: build/ring173.sp
 	cmp build/ring173.sp benches/loads/ring173.sp
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	$(PYTHON) layout/finish.py build/layout/core_magic.gds build/layout/core.gds
+
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/core.gds
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,515 @@
+# ==============================================================================
+# core.tcl  Magic script drawing the detector core cell
+# ==============================================================================
+# Run in batch: magic -dnull -noconsole -rcfile <kit magicrc> layout/core.tcl
+# Devices come from the kit's generators with the sizes in circuits/*.sp. Each
+# device sits in one row, its pins rise on Metal2 to Metal3 tracks above the
+# row (bodies and lower resistor ends drop to tracks below), and a net that
+# needs both channels crosses on Metal4 at the left edge.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out  [file join $root build layout]
+if {[info exists env(LAYOUT_OUT)]} {set out [file normalize $env(LAYOUT_OUT)]}
+file mkdir [file join $out mag]
+cd [file join $out mag]
+foreach stale [glob -nocomplain *.mag] {file delete $stale}
+
+# ------------------------------------------------------------------------------
+# Netlist reading
+# ------------------------------------------------------------------------------
+proc read_subckts {path} {
+    set handle [open $path]
+    set lines {}
+    foreach line [split [read $handle] \n] {
+        regsub {;.*$} $line {} line
+        if {[regexp {^\s*\*} $line] || [string trim $line] eq ""} continue
+        if {[regexp {^\s*\+(.*)$} $line -> rest]} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $handle
+    set found {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [regsub -all {\s*=\s*} $line =]]
+        switch -glob -- [string tolower [lindex $words 0]] {
+            .subckt {set name [lindex $words 1]; set ports [lrange $words 2 end]; set elements {}}
+            .ends   {dict set found $name [dict create ports $ports elements $elements]; unset name}
+            x* {
+                if {![info exists name]} continue
+                set nodes {}; set params {}
+                foreach word [lrange $words 1 end] {
+                    if {[regexp {^(\w+)=(.*)$} $word -> key value]} {dict set params [string tolower $key] $value} else {lappend nodes $word}
+                }
+                lappend elements [list [lindex $words 0] [lrange $nodes 0 end-1] [lindex $nodes end] $params]
+            }
+        }
+    }
+    return $found
+}
+
+proc microns {value} {
+    if {[regexp {^([0-9.eE+-]+)u$} $value -> number]} {return $number}
+    error "size $value is not in microns"
+}
+
+set subckts {}
+foreach block {core vref ladder comp} {
+    set subckts [dict merge $subckts [read_subckts [file join $root circuits $block.sp]]]
+}
+
+# ------------------------------------------------------------------------------
+# Flat device list with core net names
+# ------------------------------------------------------------------------------
+set devices {}
+foreach instance [dict get $subckts core elements] {
+    lassign $instance instname nodes model
+    if {![dict exists $subckts $model]} continue
+    set map {}
+    foreach port [dict get $subckts $model ports] node $nodes {dict set map $port $node}
+    foreach element [dict get $subckts $model elements] {
+        lassign $element name pins kind params
+        if {$kind in {cparasitic isolbox}} continue
+        set nets {}
+        foreach pin $pins {
+            lappend nets [expr {[dict exists $map $pin] ? [dict get $map $pin] : "$instname.$pin"}]
+        }
+        dict set devices "$instname.$name" [list $kind $nets $params]
+    }
+}
+
+# The LVS schematic is the hand-written one without its estimated wire loads,
+# which the drawn wires replace, and without the isolating well's junction
+# diode, which Magic cannot extract.
+set handle [open [file join $out core_schematic.sp] w]
+puts $handle "* core_schematic.sp  written by layout/core.tcl from circuits/*.sp"
+foreach block {core vref ladder comp} {
+    set source [open [file join $root circuits $block.sp]]
+    foreach line [split [read $source] \n] {
+        if {[regexp -nocase {^\s*x\S*\s.*\s(cparasitic|isolbox)(\s|$)} $line]} continue
+        puts $handle $line
+    }
+    close $source
+}
+close $handle
+
+# ------------------------------------------------------------------------------
+# Matching groups
+# ------------------------------------------------------------------------------
+# Each pair is split into halves and placed A B A B, so a linear gradient moves
+# both devices alike.
+set interdigitated {
+    {xvref.xm_p1 xvref.xm_p2}
+    {xvref.xm_a  xvref.xm_fs}
+    {xvref.xm_ib xvref.xm_il}
+    {xcomp.xm_bd xcomp.xm_bm}
+    {xcomp.xm_nd xcomp.xm_tail}
+    {xcomp.xm_ld1 xcomp.xm_ld2}
+    {xcomp.xm_cs1 xcomp.xm_cs2}
+}
+
+# The input pair is a common-centroid quad, D A B B A D, so gradients in both
+# halves cancel and the outer halves see the same neighbours as the inner ones.
+set quad {xcomp.xm_in1 xcomp.xm_in2}
+
+proc halves {name} {
+    global devices
+    lassign [dict get $devices $name] kind nets params
+    set half [expr {[microns [dict get $params w]] / 2.0}]
+    dict set params w ${half}u
+    return [list [list $name.a $kind $nets $params] [list $name.b $kind $nets $params]]
+}
+
+proc dummy_of {name} {
+    global devices
+    lassign [dict get $devices $name] kind nets params
+    return [list $name.dummy $kind {VSS VSS VSS VSS} $params]
+}
+
+# ------------------------------------------------------------------------------
+# Ladder units in one common-centroid row
+# ------------------------------------------------------------------------------
+set unit_length 50.6
+set segments {}
+dict for {name device} $devices {
+    lassign $device kind nets params
+    if {$kind ne "rhigh"} continue
+    set units [expr {[microns [dict get $params l]] / $unit_length}]
+    if {abs($units - round($units)) > 1e-6} {error "$name is not a whole number of units"}
+    dict set segments $name [expr {round($units)}]
+}
+set total [tcl::mathop::+ {*}[dict values $segments]]
+set half_row [expr {($total - 1) / 2}]
+
+# Offsets from the row's centre: a one-unit segment takes the centre, odd
+# segments take mirrored triples that sum to zero, the rest take mirrored pairs
+# dealt out in turn so every segment spreads over the whole row.
+set free {}
+for {set k 1} {$k <= $half_row} {incr k} {lappend free $k [expr {-$k}]}
+set offsets {}
+set odd {}
+dict for {name count} $segments {
+    if {$count == 1} {dict set offsets $name 0} elseif {$count % 2} {lappend odd $name}
+}
+if {[llength $odd] % 2} {error "odd segments do not pair up: $odd"}
+set base 1
+foreach {first second} $odd {
+    dict set offsets $first  [list $base [expr {$base + 1}] [expr {-(2 * $base + 1)}]]
+    dict set offsets $second [list [expr {-$base}] [expr {-($base + 1)}] [expr {2 * $base + 1}]]
+    foreach taken [concat [dict get $offsets $first] [dict get $offsets $second]] {
+        set free [lsearch -all -inline -not -exact $free $taken]
+    }
+    incr base 3
+}
+set pairs [lsort -integer -unique [lmap k $free {expr {abs($k)}}]]
+set wanted {}
+dict for {name count} $segments {
+    if {$count > 1} {dict set wanted $name [expr {($count % 2 ? $count - 3 : $count) / 2}]}
+}
+set given {}
+foreach k $pairs {
+    set best ""; set most -1.0
+    dict for {name count} $wanted {
+        set used [expr {[dict exists $given $name] ? [llength [dict get $given $name]] : 0}]
+        set share [expr {($count - $used) / double($count)}]
+        if {$share > $most} {set most $share; set best $name}
+    }
+    dict lappend given $best $k
+    dict lappend offsets $best $k [expr {-$k}]
+}
+set row {}
+dict for {name places} $offsets {
+    if {abs([tcl::mathop::+ {*}$places]) > 0 || [llength $places] != [dict get $segments $name]} {
+        error "segment $name is not centred"
+    }
+    foreach place $places {lappend row [list $place $name]}
+}
+set row [lsort -integer -index 0 $row]
+puts "LADDER centroid offsets all zero over $total units"
+
+# ------------------------------------------------------------------------------
+# Row order
+# ------------------------------------------------------------------------------
+set placed {}
+proc place {entry} {global placed; lappend placed $entry}
+proc place_device {name} {
+    global devices
+    lassign [dict get $devices $name] kind nets params
+    place [list $name $kind $nets $params]
+}
+proc done {name} {global devices; dict unset devices $name}
+
+# Ladder switches and inputs
+dict for {name device} $devices {
+    if {[string match xladder.* $name] && [lindex $device 0] ne "rhigh"} {place_device $name; done $name}
+}
+
+# Ladder resistors: two dummies each end, units chained left to right
+set unit_params [list w 0.5u l ${unit_length}u]
+place [list ladder.gap gap {} {}]
+foreach k {1 2} {place [list xladder.dummy_l$k rhigh {VSS VSS VSS} $unit_params]}
+set chains {}
+foreach entry $row {dict lappend chains [lindex $entry 1] [llength $placed]; place {}}
+dict for {name slots} $chains {
+    lassign [dict get $devices $name] kind nets params
+    lassign $nets first last substrate
+    # VTAP sits at the right-hand end of both of its segments, next to the quad
+    if {$first eq "VTAP"} {set slots [lsort -integer -decreasing $slots]} else {set slots [lsort -integer $slots]}
+    set count [llength $slots]
+    for {set i 0} {$i < $count} {incr i} {
+        set left  [expr {$i == 0 ? $first : "$name.u$i"}]
+        set right [expr {$i == $count - 1 ? $last : "$name.u[expr {$i + 1}]"}]
+        lset placed [lindex $slots $i] [list $name.u$i rhigh [list $left $right $substrate] $unit_params]
+    }
+    done $name
+}
+foreach k {1 2} {place [list xladder.dummy_r$k rhigh {VSS VSS VSS} $unit_params]}
+place [list ladder.gap gap {} {}]
+
+# Comparator: the quad first, next to VTAP
+lassign $quad first second
+set inner [halves $first]; set outer [halves $second]
+place [dummy_of $first]
+place [lindex $inner 0]; place [lindex $outer 0]; place [lindex $outer 1]; place [lindex $inner 1]
+place [dummy_of $first]
+done $first; done $second
+
+proc place_groups {prefix} {
+    global interdigitated devices
+    foreach group $interdigitated {
+        if {![string match $prefix* [lindex $group 0]]} continue
+        if {![dict exists $devices [lindex $group 0]] || ![dict exists $devices [lindex $group 1]]} continue
+        lassign [halves [lindex $group 0]] a1 a2
+        lassign [halves [lindex $group 1]] b1 b2
+        foreach entry [list $a1 $b1 $a2 $b2] {place $entry}
+        done [lindex $group 0]; done [lindex $group 1]
+    }
+}
+place_groups xcomp.
+dict for {name device} $devices {if {[string match xcomp.* $name]} {place_device $name; done $name}}
+
+# Reference last, so resized devices only move what follows them
+place_groups xvref.
+dict for {name device} $devices {if {[string match xvref.* $name]} {place_device $name; done $name}}
+if {[dict size $devices]} {error "devices left unplaced: [dict keys $devices]"}
+
+# ------------------------------------------------------------------------------
+# Devices from the kit's generators
+# ------------------------------------------------------------------------------
+drc off
+snap internal
+units microns
+load core
+set pitch_gap    2.5
+set unit_pitch   1.4
+set x            0.0
+set instances    {}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+proc pad {layer x y {w 0.21} {h 0.31}} {rect $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]}
+
+proc generate {inst kind params} {
+    set w [microns [dict get $params w]]
+    set l [microns [dict get $params l]]
+    switch -glob -- $kind {
+        sg13_*  {magic::gencell sg13g2::$kind $inst w $w l $l nf 1 m 1 guard 1 topc 1 botc 1 \
+                     viasrc 0 viadrn 0 viagate 0 doports 1}
+        rhigh   {magic::gencell sg13g2::rhigh $inst w $w l $l m 1 nx 1 bar 0 guard 0 doports 1}
+        cap_cmim {magic::gencell sg13g2::cap_cmim $inst w $w l $l doports 1}
+    }
+    select cell $inst
+    return [box values]
+}
+
+# An NMOS whose body is not VSS sits in its own deep n-well, with the ring
+# around it tied to the body as well.
+set isolated {}
+set index 0
+foreach entry $placed {
+    lassign $entry name kind nets params
+    if {$kind eq "gap"} {set x [expr {$x + 4.0}]; continue}
+    set inst d[incr index]
+    set margin [expr {$kind eq "cap_cmim" ? 3.0 : 0.0}]
+    set y0 0.0
+    if {[string match *_nmos $kind] && [lindex $nets 3] ne "VSS"} {
+        set margin 3.0
+        set y0 3.0
+    }
+    box values [expr {$x + $margin}] $y0 [expr {$x + $margin}] $y0
+    if {[catch {generate $inst $kind $params} bbox]} {error "$name: $bbox"}
+    lappend instances [list $inst $name $kind $nets $bbox]
+    if {$y0 > 0} {
+        lassign $bbox left bottom right top
+        box values [expr {$left - 2.0}] [expr {$bottom - 2.0}] [expr {$right + 2.0}] [expr {$top + 2.0}]
+        sg13g2::deep_nwell_draw
+        # The kit's ring overlaps the buried layer by less than nmosi.d asks
+        # once Magic shrinks it, so the ring is widened inwards.
+        set x1 [expr {$left - 2.0}]; set y1 [expr {$bottom - 2.0}]; set x2 [expr {$right + 2.0}]; set y2 [expr {$top + 2.0}]
+        rect nwell $x1 $y1 [expr {$x1 + 0.95}] $y2
+        rect nwell [expr {$x2 - 0.95}] $y1 $x2 $y2
+        rect nwell $x1 $y1 $x2 [expr {$y1 + 0.95}]
+        rect nwell $x1 [expr {$y2 - 0.95}] $x2 $y2
+        lappend isolated [list [lindex $nets 3] [expr {($left + $right) / 2}] [expr {$bottom - 2.03}]]
+    }
+    if {$kind eq "rhigh"} {
+        set x [expr {$x + $unit_pitch}]
+    } else {
+        set x [expr {[lindex $bbox 2] + $margin + $pitch_gap}]
+    }
+}
+set row_top 0.0
+foreach instance $instances {set row_top [expr {max($row_top, [lindex $instance 4 3])}]}
+
+# ------------------------------------------------------------------------------
+# Pin places from the generated cells' port labels
+# ------------------------------------------------------------------------------
+writeall force
+# A .mag file counts in lambda (0.01 um) unless it says 'magscale 1 2'
+proc mag_read {cell} {
+    set handle [open $cell.mag]; set text [read $handle]; close $handle
+    return [list $text [expr {[regexp -line {^magscale 1 2$} $text] ? 0.005 : 0.01}]]
+}
+proc mag_rects {cell pattern} {
+    lassign [mag_read $cell] text unit
+    set rects {}; set keep 0
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {set keep [string match $pattern $layer]; continue}
+        if {$keep && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            lappend rects [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $unit}}]
+        }
+    }
+    return $rects
+}
+proc mag_labels {cell} {
+    lassign [mag_read $cell] text unit
+    set labels {}
+    foreach {- x y name} [regexp -all -inline -line {^rlabel \S+ (-?\d+) (-?\d+) -?\d+ -?\d+ \d+ (\S+)$} $text] {
+        dict set labels $name [list [expr {$x * $unit}] [expr {$y * $unit}]]
+    }
+    return $labels
+}
+lassign [mag_read core] text unit
+set offsets {}
+foreach line [split $text \n] {
+    if {[regexp {^use (\S+)\s+(\S+)} $line -> cell inst]} continue
+    if {[regexp {^transform 1 0 (-?\d+) 0 1 (-?\d+)} $line -> tx ty]} {
+        dict set offsets $inst [list $cell [expr {$tx * $unit}] [expr {$ty * $unit}]]
+    }
+}
+
+# pins: net x y side (up or down)
+set pins {}
+set stacks {}
+foreach instance $instances {
+    lassign $instance inst name kind nets bbox
+    lassign [dict get $offsets $inst] cell dx dy
+    set labels [mag_labels $cell]
+    set at {}
+    dict for {label place} $labels {dict set at $label [list [expr {[lindex $place 0] + $dx}] [expr {[lindex $place 1] + $dy}]]}
+    switch -glob -- $kind {
+        sg13_* {
+            lassign $nets drain gate source body
+            foreach label {D G S} net [list $drain $gate $source] {lappend pins [list $net {*}[dict get $at $label] up $kind]}
+            lappend pins [list $body {*}[dict get $at B] down ring]
+        }
+        rhigh {
+            lassign $nets first second
+            lappend pins [list $first {*}[dict get $at R1] up rhigh]
+            lappend pins [list $second {*}[dict get $at R2] down rhigh]
+        }
+        cap_cmim {
+            lassign $nets top bottom
+            lappend stacks [list $top {*}[dict get $at C1] $bbox top]
+            lappend stacks [list $bottom {*}[dict get $at C2] $bbox bottom]
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Wiring helpers
+# ------------------------------------------------------------------------------
+
+foreach ring $isolated {
+    lassign $ring net rx ry
+    lappend pins [list $net $rx $ry down ring]
+}
+
+# Capacitor plates reach Metal2 through a stack beside the plate
+foreach stack $stacks {
+    lassign $stack net cx cy bbox plate
+    set cell_left [lindex $bbox 0]; set cell_right [lindex $bbox 2]
+    if {$plate eq "top"} {
+        set sx [expr {$cell_right + 1.8}]
+        rect metal6 $cx [expr {$cy - 0.9}] [expr {$sx + 0.9}] [expr {$cy + 0.9}]
+        pad metal5 $sx $cy 0.9 0.9
+        pad via5 $sx $cy 0.62 0.62
+    } else {
+        set sx [expr {$cell_left - 1.2}]
+        rect metal5 $sx [expr {$cy - 0.45}] [expr {$cell_left + 0.3}] [expr {$cy + 0.45}]
+    }
+    foreach layer {via4 via3 via2} {pad $layer $sx $cy 0.4 0.4}
+    lappend pins [list $net $sx $cy up stack]
+}
+
+# A lower resistor end whose net also has upper pins rises in the gap to its right
+set upper {}
+foreach pin $pins {if {[lindex $pin 3] eq "up"} {dict set upper [lindex $pin 0] 1}}
+set routed {}
+foreach pin $pins {
+    lassign $pin net px py side kind
+    if {$kind eq "rhigh" && $side eq "down" && [dict exists $upper $net]} {
+        set gx [expr {$px + $unit_pitch / 2}]
+        rect metal2 [expr {$px - 0.1}] [expr {$py - 0.15}] [expr {$gx + 0.1}] [expr {$py + 0.15}]
+        set pin [list $net $gx $py up jog]
+    }
+    lappend routed $pin
+}
+
+# ------------------------------------------------------------------------------
+# Channel tracks
+# ------------------------------------------------------------------------------
+set spans {}
+foreach pin $routed {
+    lassign $pin net px py side
+    dict lappend spans $side,$net $px
+}
+set crossing {}
+set cross_x -3.0
+foreach key [dict keys $spans up,*] {
+    set net [string range $key 3 end]
+    if {[dict exists $spans down,$net]} {
+        dict set crossing $net $cross_x
+        dict lappend spans up,$net $cross_x
+        dict lappend spans down,$net $cross_x
+        set cross_x [expr {$cross_x - 1.0}]
+    }
+}
+
+# Left-edge packing, one channel each side; VTAP takes the track nearest the row
+set track_pitch 0.5
+set tracks {}
+foreach side {up down} {
+    set intervals {}
+    foreach key [dict keys $spans $side,*] {
+        set places [dict get $spans $key]
+        set left [expr {[tcl::mathfunc::min {*}$places] - 0.15}]
+        set right [expr {max([tcl::mathfunc::max {*}$places] + 0.15, $left + 0.8)}]
+        lappend intervals [list [string range $key [string length $side,] end] $left $right]
+    }
+    set intervals [lsort -real -index 1 $intervals]
+    set vtap [lsearch -index 0 -exact $intervals VTAP]
+    if {$vtap >= 0} {set intervals [linsert [lreplace $intervals $vtap $vtap] 0 [lindex $intervals $vtap]]}
+    set ends {}
+    foreach interval $intervals {
+        lassign $interval net left right
+        set slot 0
+        while {$slot < [llength $ends] && [lindex $ends $slot] > $left - 0.5} {incr slot}
+        if {$slot == [llength $ends]} {lappend ends $right} else {lset ends $slot $right}
+        if {$side eq "up"} {
+            set ty [expr {$row_top + 2.0 + $slot * $track_pitch}]
+        } else {
+            set ty [expr {-2.0 - $slot * $track_pitch}]
+        }
+        dict set tracks $side,$net [list $ty $left $right]
+        rect metal3 $left [expr {$ty - 0.1}] $right [expr {$ty + 0.1}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Pins to tracks, crossings, labels
+# ------------------------------------------------------------------------------
+foreach pin $routed {
+    lassign $pin net px py side kind
+    lassign [dict get $tracks $side,$net] ty
+    switch -- $kind {
+        stack - jog - rhigh {}
+        default {pad via1 $px $py}
+    }
+    rect metal2 [expr {$px - 0.1}] [expr {$py - 0.15}] [expr {$px + 0.1}] [expr {$ty + ($ty > $py ? 0.15 : -0.15)}]
+    pad via2 $px $ty 0.2 0.2
+}
+dict for {net cx} $crossing {
+    set top [lindex [dict get $tracks up,$net] 0]
+    set bottom [lindex [dict get $tracks down,$net] 0]
+    rect metal4 [expr {$cx - 0.1}] [expr {$bottom - 0.15}] [expr {$cx + 0.1}] [expr {$top + 0.15}]
+    pad via3 $cx $top 0.2 0.2
+    pad via3 $cx $bottom 0.2 0.2
+}
+foreach port [dict get $subckts core ports] {
+    lassign [dict get $tracks up,$port] ty left
+    box values [expr {$left + 0.05}] [expr {$ty - 0.1}] [expr {$left + 0.15}] [expr {$ty + 0.1}]
+    label $port c metal3
+}
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+select top cell
+puts "CORE bbox [box values] um, [llength $instances] devices, [dict size $tracks] tracks"
+writeall force
+gds write [file join $out core_magic.gds]
+quit -noprompt
