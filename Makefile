@@ -64,3 +64,10 @@ check: netlists test signoff pending
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Picture of the drawn core
+# ------------------------------------------------------------------------------
+.PHONY: picture
+picture: layout
+	$(PYTHON) layout/picture.py build/layout/core.gds doc/core_layout.png

@@ -218,3 +218,89 @@ Fix
    68 us after the start of a 10 us ramp at ss_cold in the refstart bench,
    schematic, CI run of 2026-12-25), and the trimmed threshold at 0 and
    70 C is read from one slow ramp 30 mV either side of the 27 C figure.
+
+2 Faults met in the drawn core
+==============================
+
+Each fault below was met while layout/core.tcl was brought up against the
+kit's DRC deck and Magic's LVS (signoff run signoff/core.toml, runs of
+2026-12-25 in build/signoff/core).
+
+2.1 Resistors that were no devices
+----------------------------------
+
+Symptom
+   LVS reported that the rhigh at (189.02, 25.73) had no EXTBlock, and once
+   EXTBlock was added the deck reported Rhi.a and Rhi.f at both ends of all
+   127 units.
+
+Cause
+   Magic writes rhigh without EXTBlock (111/0) and nSD (7/0). Its body is on
+   PolyRes (128/0) only, not on GatPoly, so layers grown from GatPoly covered
+   the heads and left the body bare.
+
+Fix
+   layout/finish.py grows the union of the heads and the PolyRes body by
+   0.18 um for nSD and EXTBlock, as the kit's own rhigh cell draws them.
+
+2.2 Pins read at twice their distance
+-------------------------------------
+
+Symptom
+   LVS shorted VSTORE to the substrate and to almost every port.
+
+Cause
+   The generated cells are written either in lambda (0.01 um) or, with the
+   line 'magscale 1 2', in half-lambda units. The script read every label
+   in half-lambda, so most pins landed on the wrong shapes.
+
+Fix
+   The script reads each .mag file's own scale. LVS then matched.
+
+2.3 Isolated well ring too narrow
+---------------------------------
+
+Symptom
+   nmosi.d at four places around the follower xm_f.
+
+Cause
+   The kit's deep n-well routine draws a 0.79 um ring, but Magic shrinks the
+   buried layer by 0.26 um on output, so the ring overlaps it by only
+   0.1 um against 0.62 um.
+
+Fix
+   The ring is widened inwards to 0.95 um.
+
+2.4 Metal1 spacing and area at small devices (open)
+---------------------------------------------------
+
+Symptom
+   354 M1.b and 69 M1.d errors remain, at the via pads of devices narrower
+   than about 0.6 um and at their lower gate contacts.
+
+Cause
+   The generator places no via on such devices, and a Via1 with its Metal1
+   endcap does not fit between the source or drain contact, the gate contact
+   and the guard ring. With only the upper gate contact (botc 0) the guard
+   ring comes too close to the gate for pSD.i and pSD.j instead.
+
+Fix
+   Not done. One attempt (horizontal pads and a Metal2 patch on the lower
+   gate contact) broke the body connections and was reverted.
+
+2.5 Extracted core keeps PGOOD high at code 31
+----------------------------------------------
+
+Symptom
+   On the extracted core, hyst at tt gave 160.6 mV at code 0 and 154.3 mV
+   at code 16, but at code 31 PGOOD was still high at 0.70 V and the bench
+   printed no figure (signoff sim signoff/core.toml hyst --corner tt, run
+   folder /tmp/h3/core_hyst_tt).
+
+Cause
+   Not found yet. The layout drops the isolbox junction of the follower's
+   well, which Magic cannot extract, and the rising threshold at code 16 is
+   27 mV above the schematic's.
+
+Fix
+   Not done.
