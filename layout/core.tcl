@@ -242,7 +242,14 @@ proc place_groups {prefix} {
         if {![dict exists $devices [lindex $group 0]] || ![dict exists $devices [lindex $group 1]]} continue
         lassign [halves [lindex $group 0]] a1 a2
         lassign [halves [lindex $group 1]] b1 b2
-        foreach entry [list $a1 $b1 $a2 $b2] {place $entry}
+        # A half under 0.3 um wide has no room for its contacts, so that
+        # device stays whole between the other's halves (A B A).
+        if {[microns [dict get [lindex $b1 3] w]] < 0.3} {
+            set entries [list $a1 [list [lindex $group 1] {*}[lrange [dict get $devices [lindex $group 1]] 0 2]] $a2]
+        } else {
+            set entries [list $a1 $b1 $a2 $b2]
+        }
+        foreach entry $entries {place $entry}
         done [lindex $group 0]; done [lindex $group 1]
     }
 }
@@ -271,6 +278,11 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 proc pad {layer x y {w 0.21} {h 0.31}} {rect $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]}
+proc via1_pad {x y m1w m1h} {
+    pad metal1 $x $y $m1w $m1h
+    pad metal2 $x $y 0.2 0.31
+    pad via1 $x $y 0.21 0.21
+}
 
 proc generate {inst kind params} {
     set w [microns [dict get $params w]]
@@ -373,8 +385,43 @@ foreach instance $instances {
     switch -glob -- $kind {
         sg13_* {
             lassign $nets drain gate source body
-            foreach label {D G S} net [list $drain $gate $source] {lappend pins [list $net {*}[dict get $at $label] up $kind]}
+            # A strip narrower than a Via1 pad holds too little Metal1 for
+            # M1.d, so a bar beside the gate contacts, inside the ring, adds it.
+            set gate_half 0.29
+            foreach contact [mag_rects $cell polycont] {
+                set gate_half [expr {max($gate_half, ([lindex $contact 2] - [lindex $contact 0]) / 2 + 0.05)}]
+            }
+            set ring_x 1e9; set ring_y 1e9
+            foreach tie [mag_rects $cell *subdiffcont] {
+                lassign $tie x1 y1 x2 y2
+                if {$x1 > 0} {set ring_x [expr {min($ring_x, $x1)}]}
+                if {$y1 > 0} {set ring_y [expr {min($ring_y, $y1)}]}
+            }
+            set strips [mag_rects $cell *diffc]
+            foreach label {D G S} net [list $drain $gate $source] {
+                lassign [dict get $labels $label] lx ly
+                set role [expr {$label eq "G" ? "gate" : "diffusion"}]
+                foreach strip $strips {
+                    lassign $strip x1 y1 x2 y2
+                    if {$lx < $x1 || $lx > $x2 || $ly < $y1 || $ly > $y2 || $y2 - $y1 >= 0.31} continue
+                    set role narrow
+                    set inner [expr {$gate_half + 0.18}]
+                    set outer [expr {$ring_x - 0.18}]
+                    if {$outer - $inner < 0.21} {error "$name: no room for a Metal1 bar"}
+                    set side [expr {$lx < 0 ? -1 : 1}]
+                    rect metal1 [expr {$dx + $side * $inner}] [expr {$dy - $ring_y + 0.18}] \
+                                [expr {$dx + $side * $outer}] [expr {$dy + $ring_y - 0.18}]
+                }
+                lappend pins [list $net [expr {$lx + $dx}] [expr {$ly + $dy}] up $role]
+            }
             lappend pins [list $body {*}[dict get $at B] down ring]
+            # A short gate's contacts hold less Metal1 than M1.d asks, so each
+            # is widened to 0.58 um, which still clears the diffusion strips.
+            foreach contact [mag_rects $cell polycont] {
+                lassign $contact x1 y1 x2 y2
+                set cx [expr {($x1 + $x2) / 2 + $dx}]
+                rect metal1 [expr {$cx - 0.29}] [expr {$y1 + $dy}] [expr {$cx + 0.29}] [expr {$y2 + $dy}]
+            }
         }
         rhigh {
             lassign $nets first second
@@ -395,7 +442,7 @@ foreach instance $instances {
 
 foreach ring $isolated {
     lassign $ring net rx ry
-    lappend pins [list $net $rx $ry down ring]
+    lappend pins [list $net $rx $ry down well]
 }
 
 # Capacitor plates reach Metal2 through a stack beside the plate
@@ -485,11 +532,16 @@ foreach side {up down} {
 foreach pin $routed {
     lassign $pin net px py side kind
     lassign [dict get $tracks $side,$net] ty
+    # Gate and body pads lie across their narrow contact rows, and the body
+    # pad bulges out of the ring, to keep M1.b from the gate contacts.
     switch -- $kind {
         stack - jog - rhigh {}
+        gate    {via1_pad $px $py 0.31 0.21}
+        ring    {via1_pad $px [expr {$py - 0.025}] 0.31 0.21}
+        narrow  {via1_pad $px $py 0.31 0.21}
         default {pad via1 $px $py}
     }
-    rect metal2 [expr {$px - 0.1}] [expr {$py - 0.15}] [expr {$px + 0.1}] [expr {$ty + ($ty > $py ? 0.15 : -0.15)}]
+    rect metal2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] [expr {$ty + ($ty > $py ? 0.15 : -0.15)}]
     pad via2 $px $ty 0.2 0.2
 }
 dict for {net cx} $crossing {
