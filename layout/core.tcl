@@ -98,15 +98,20 @@ close $handle
 # Matching groups
 # ------------------------------------------------------------------------------
 # Each pair is split into halves and placed A B A B, so a linear gradient moves
-# both devices alike.
-set interdigitated {
+# both devices alike. A device narrower than 2 um stays whole (A B A or A B)
+# because narrower fingers shift its threshold. Halves of 0.5 um for xm_a and
+# xm_fs moved VREF by 2.5 mV.
+set comp_pairs {
+    {xcomp.xm_nd  xcomp.xm_tail}
+    {xcomp.xm_cs1 xcomp.xm_cs2}
+    {xcomp.xm_ld1 xcomp.xm_ld2}
+}
+set comp_stage2 {xcomp.xm_p2 xcomp.xm_p2c xcomp.xm_n2c xcomp.xm_n2}
+set comp_bias   {{xcomp.xm_bd xcomp.xm_bm}}
+set vref_pairs {
     {xvref.xm_p1 xvref.xm_p2}
     {xvref.xm_a  xvref.xm_fs}
     {xvref.xm_ib xvref.xm_il}
-    {xcomp.xm_bd xcomp.xm_bm}
-    {xcomp.xm_nd xcomp.xm_tail}
-    {xcomp.xm_ld1 xcomp.xm_ld2}
-    {xcomp.xm_cs1 xcomp.xm_cs2}
 }
 
 # The input pair is a common-centroid quad, D A B B A D, so gradients in both
@@ -235,29 +240,33 @@ place [lindex $inner 0]; place [lindex $outer 0]; place [lindex $outer 1]; place
 place [dummy_of $first]
 done $first; done $second
 
-proc place_groups {prefix} {
-    global interdigitated devices
-    foreach group $interdigitated {
-        if {![string match $prefix* [lindex $group 0]]} continue
-        if {![dict exists $devices [lindex $group 0]] || ![dict exists $devices [lindex $group 1]]} continue
-        lassign [halves [lindex $group 0]] a1 a2
-        lassign [halves [lindex $group 1]] b1 b2
-        # A half under 0.3 um wide has no room for its contacts, so that
-        # device stays whole between the other's halves (A B A).
-        if {[microns [dict get [lindex $b1 3] w]] < 0.3} {
-            set entries [list $a1 [list [lindex $group 1] {*}[lrange [dict get $devices [lindex $group 1]] 0 2]] $a2]
+proc place_pair {group} {
+    global devices
+    set parts {}
+    foreach name $group {
+        lassign [dict get $devices $name] kind nets params
+        if {[microns [dict get $params w]] >= 2.0} {
+            lappend parts [halves $name]
         } else {
-            set entries [list $a1 $b1 $a2 $b2]
+            lappend parts [list [list $name $kind $nets $params]]
         }
-        foreach entry $entries {place $entry}
-        done [lindex $group 0]; done [lindex $group 1]
+        done $name
+    }
+    lassign $parts first second
+    if {[llength $first] < [llength $second]} {lassign [list $second $first] first second}
+    foreach entry [concat [lrange $first 0 0] [lrange $second 0 0] [lrange $first 1 end] [lrange $second 1 end]] {
+        place $entry
     }
 }
-place_groups xcomp.
+
+# Comparator in signal order, so its inner nets stay short
+foreach group $comp_pairs {place_pair $group}
+foreach name $comp_stage2 {place_device $name; done $name}
+foreach group $comp_bias {place_pair $group}
 dict for {name device} $devices {if {[string match xcomp.* $name]} {place_device $name; done $name}}
 
 # Reference last, so resized devices only move what follows them
-place_groups xvref.
+foreach group $vref_pairs {place_pair $group}
 dict for {name device} $devices {if {[string match xvref.* $name]} {place_device $name; done $name}}
 if {[dict size $devices]} {error "devices left unplaced: [dict keys $devices]"}
 
@@ -333,8 +342,6 @@ foreach entry $placed {
         set x [expr {[lindex $bbox 2] + $margin + $pitch_gap}]
     }
 }
-set row_top 0.0
-foreach instance $instances {set row_top [expr {max($row_top, [lindex $instance 4 3])}]}
 
 # ------------------------------------------------------------------------------
 # Pin places from the generated cells' port labels
@@ -496,8 +503,19 @@ foreach key [dict keys $spans up,*] {
     }
 }
 
-# Left-edge packing, one channel each side; VTAP takes the track nearest the row
+# Left-edge packing, one channel each side; VTAP takes the track nearest the row.
+# An upper track runs just above the tallest device under its own span, so
+# the comparator's risers stay short beside the 50 um ladder units.
 set track_pitch 0.5
+proc skyline {left right} {
+    global instances
+    set top 0.0
+    foreach instance $instances {
+        lassign [lindex $instance 4] x1 - x2 y2
+        if {$x2 > $left - 1.0 && $x1 < $right + 1.0} {set top [expr {max($top, $y2)}]}
+    }
+    return [expr {ceil($top / 0.5) * 0.5 + 2.0}]
+}
 set tracks {}
 foreach side {up down} {
     set intervals {}
@@ -510,17 +528,18 @@ foreach side {up down} {
     set intervals [lsort -real -index 1 $intervals]
     set vtap [lsearch -index 0 -exact $intervals VTAP]
     if {$vtap >= 0} {set intervals [linsert [lreplace $intervals $vtap $vtap] 0 [lindex $intervals $vtap]]}
-    set ends {}
+    set taken {}
     foreach interval $intervals {
         lassign $interval net left right
-        set slot 0
-        while {$slot < [llength $ends] && [lindex $ends $slot] > $left - 0.5} {incr slot}
-        if {$slot == [llength $ends]} {lappend ends $right} else {lset ends $slot $right}
-        if {$side eq "up"} {
-            set ty [expr {$row_top + 2.0 + $slot * $track_pitch}]
-        } else {
-            set ty [expr {-2.0 - $slot * $track_pitch}]
+        set ty [expr {$side eq "up" ? [skyline $left $right] : -2.0}]
+        set step [expr {$side eq "up" ? $track_pitch : -$track_pitch}]
+        while {[llength [lsearch -all -inline -exact [lmap track $taken {
+            lassign $track y x1 x2
+            expr {$x1 < $right + 0.5 && $x2 > $left - 0.5 ? $y : "-"}
+        }] $ty]]} {
+            set ty [expr {$ty + $step}]
         }
+        lappend taken [list $ty $left $right]
         dict set tracks $side,$net [list $ty $left $right]
         rect metal3 $left [expr {$ty - 0.1}] $right [expr {$ty + 0.1}]
     }
