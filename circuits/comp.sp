@@ -60,10 +60,4 @@ xm_hn   HYST   PGOOD  VSS    VSS    sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=
 * PGOOD carries ten times more capacitance to VSS than its few fF to VSTORE.
 xc_pg   PGOOD  VSS    cap_cmim w=5u l=5u                                                                 ; about 40 fF
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-xcw_o1  o1     VSS    cparasitic c=1f
-xcw_o2  o2     VSS    cparasitic c=1f
-
 .ends comp

@@ -85,10 +85,4 @@ xi_n4   trimb4 TRIM4  VSS    VSS    sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=
 xk_4    TRIM4  trimb4 VSS    VSS    sg13_hv_nmos w=0.3u l=10u  ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 xc_4    VSS    TRIM4  VSS    VSS    sg13_hv_nmos w=2u   l=2u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-xcw_n5  n5     VSS cparasitic c=2f
-xcw_n6  n6     VSS cparasitic c=2f
-
 .ends ladder

@@ -40,10 +40,11 @@ xm_r16  r15    VREF   VSS    VSS    sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0
 * ------------------------------------------------------------------------------
 * The follower sits in an isolated p-well tied to VREF, so its drain sees at
 * most VSTORE - VREF (1.05 V) and it has no body effect. The isolating n-well
-* is tied to VREF as well. With the well junction at zero bias the kit's
-* junction diodes stay out of the transient, where they stalled the time step.
+* is tied to VREF as well. The kit's isolbox for that well is left out, because
+* LVS cannot match it. The drawn well's junction to the substrate reaches the
+* simulation through extraction, as about 0.5 pF on VREF. Its leakage, under
+* 3 pA at 0.5 V up to 70 C by the kit's model, is not simulated.
 xm_f    VSTORE a      VREF   VREF   sg13_lv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; width sets the tempco
-xiso_f  VREF   VREF   VSS    isolbox w=12u l=10u
 xm_fs   VREF   a      VSS    VSS    sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; copy of xm_a
 xm_ib   IBIAS  a      VSS    VSS    sg13_hv_nmos w=1.3u l=4u ng=1 as=0.44p ad=0.44p ps=3.28u pd=3.28u  ; about 24 nA, down to 0.45 V
 xm_il   ILIM   a      VSS    VSS    sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; about 9 nA for the limiter

@@ -70,7 +70,6 @@ foreach instance [dict get $subckts core elements] {
     foreach port [dict get $subckts $model ports] node $nodes {dict set map $port $node}
     foreach element [dict get $subckts $model elements] {
         lassign $element name pins kind params
-        if {$kind in {cparasitic isolbox}} continue
         set nets {}
         foreach pin $pins {
             lappend nets [expr {[dict exists $map $pin] ? [dict get $map $pin] : "$instname.$pin"}]
@@ -78,21 +77,6 @@ foreach instance [dict get $subckts core elements] {
         dict set devices "$instname.$name" [list $kind $nets $params]
     }
 }
-
-# The LVS schematic is the hand-written one without its estimated wire loads,
-# which the drawn wires replace, and without the isolating well's junction
-# diode, which Magic cannot extract.
-set handle [open [file join $out core_schematic.sp] w]
-puts $handle "* core_schematic.sp  written by layout/core.tcl from circuits/*.sp"
-foreach block {core vref ladder comp} {
-    set source [open [file join $root circuits $block.sp]]
-    foreach line [split [read $source] \n] {
-        if {[regexp -nocase {^\s*x\S*\s.*\s(cparasitic|isolbox)(\s|$)} $line]} continue
-        puts $handle $line
-    }
-    close $source
-}
-close $handle
 
 # ------------------------------------------------------------------------------
 # Matching groups
