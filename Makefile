@@ -48,10 +48,11 @@ rules: layout
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
+# The rule tests run KLayout's Python, as layout/rules.py does.
 test:
-	tclsh tests/all.tcl
+	PYTHON_EXE=$(PYTHON) tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config -j $(CORES) || status=1; \
 	done; exit $$status

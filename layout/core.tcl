@@ -189,10 +189,13 @@ proc place_device {name} {
 }
 proc done {name} {global devices; dict unset devices $name}
 
-# Ladder switches and inputs
+# Ladder inputs, then its switches, the hysteresis switch next to the
+# resistors so that HYST and READY run no longer beside each other than needed
+set near {xladder.xc_rp xladder.xc_rn xladder.xs_t0 xladder.xs_t1 xladder.xs_t2 xladder.xs_t3 xladder.xs_t4 xladder.xs_h}
 dict for {name device} $devices {
-    if {[string match xladder.* $name] && [lindex $device 0] ne "rhigh"} {place_device $name; done $name}
+    if {[string match xladder.* $name] && [lindex $device 0] ne "rhigh" && $name ni $near} {place_device $name; done $name}
 }
+foreach name $near {place_device $name; done $name}
 
 # Ladder resistors: two dummies each end, units chained left to right
 set unit_params [list w 0.5u l ${unit_length}u]
@@ -293,10 +296,11 @@ proc generate {inst kind params} {
 # An NMOS whose body is not VSS sits in its own deep n-well, with the ring
 # around it tied to the body as well.
 set isolated {}
+set gaps {}
 set index 0
 foreach entry $placed {
     lassign $entry name kind nets params
-    if {$kind eq "gap"} {set x [expr {$x + 4.0}]; continue}
+    if {$kind eq "gap"} {lappend gaps [expr {$x + 2.0}]; set x [expr {$x + 4.0}]; continue}
     set inst d[incr index]
     set margin [expr {$kind eq "cap_cmim" ? 3.0 : 0.0}]
     set y0 0.0
@@ -324,6 +328,7 @@ foreach entry $placed {
         set x [expr {$x + $unit_pitch}]
     } else {
         set x [expr {[lindex $bbox 2] + $margin + $pitch_gap}]
+        lappend gaps [expr {$x - $pitch_gap / 2}]
     }
 }
 
@@ -475,16 +480,21 @@ foreach pin $routed {
     lassign $pin net px py side
     dict lappend spans $side,$net $px
 }
+# A net with pins on both sides crosses the row on Metal4 in the free gap
+# nearest its lower pins, so neither of its tracks runs further than needed.
+# VREF once crossed at the row's end and carried 0.4 pF of track.
 set crossing {}
-set cross_x -3.0
-foreach key [dict keys $spans up,*] {
-    set net [string range $key 3 end]
-    if {[dict exists $spans down,$net]} {
-        dict set crossing $net $cross_x
-        dict lappend spans up,$net $cross_x
-        dict lappend spans down,$net $cross_x
-        set cross_x [expr {$cross_x - 1.0}]
-    }
+set keys [lmap key [dict keys $spans down,*] {list $key [llength [dict get $spans $key]]}]
+foreach entry [lsort -integer -index 1 $keys] {
+    set net [string range [lindex $entry 0] 5 end]
+    if {![dict exists $spans up,$net]} continue
+    set places [dict get $spans down,$net]
+    set target [expr {[tcl::mathop::+ {*}$places] / [llength $places]}]
+    set best [lindex [lsort -real -index 1 [lmap gap $gaps {list $gap [expr {abs($gap - $target)}]}]] 0 0]
+    set gaps [lsearch -all -inline -not -exact $gaps $best]
+    dict set crossing $net $best
+    dict lappend spans up,$net $best
+    dict lappend spans down,$net $best
 }
 
 # Left-edge packing, one channel each side; VTAP takes the track nearest the row.
