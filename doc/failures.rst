@@ -271,36 +271,80 @@ Cause
 Fix
    The ring is widened inwards to 0.95 um.
 
-2.4 Metal1 spacing and area at small devices (open)
----------------------------------------------------
+2.4 Metal1 spacing and area at small devices
+--------------------------------------------
 
 Symptom
-   354 M1.b and 69 M1.d errors remain, at the via pads of devices narrower
-   than about 0.6 um and at their lower gate contacts.
+   354 M1.b and 69 M1.d errors, at the via pads of devices narrower than
+   about 0.6 um and at their gate contacts.
 
 Cause
-   The generator places no via on such devices, and a Via1 with its Metal1
-   endcap does not fit between the source or drain contact, the gate contact
-   and the guard ring. With only the upper gate contact (botc 0) the guard
-   ring comes too close to the gate for pSD.i and pSD.j instead.
+   The generator places no via on such devices. An upright Via1 pad on the
+   gate or body contact row came within 0.135 um of the ring or of the
+   other gate contact. On strips of 0.3 um and less the pad and strip held
+   under 0.09 um2 of Metal1, and a gate contact of a 0.5 um gate held
+   0.074 um2. Halves of 0.25 um (xm_il) left no room for a pad at all.
 
 Fix
-   Not done. One attempt (horizontal pads and a Metal2 patch on the lower
-   gate contact) broke the body connections and was reverted.
+   Gate and body pads lie across their contact rows, the body pad bulges
+   out of the ring, every gate contact is widened to 0.58 um, and a narrow
+   strip gets a Metal1 bar beside the gate contacts inside the ring. Devices
+   narrower than 2 um are no longer split. DRC is clean.
 
-2.5 Extracted core keeps PGOOD high at code 31
-----------------------------------------------
+2.5 Extracted core slow and high at code 16, stuck at code 31
+-------------------------------------------------------------
 
 Symptom
-   On the extracted core, hyst at tt gave 160.6 mV at code 0 and 154.3 mV
-   at code 16, but at code 31 PGOOD was still high at 0.70 V and the bench
-   printed no figure (signoff sim signoff/core.toml hyst --corner tt, run
-   folder /tmp/h3/core_hyst_tt).
+   On the extracted core, hyst at tt gave a rising threshold of 1.1273 V at
+   code 16 against 1.1134 V on the schematic, and at code 31 PGOOD was still
+   high at 0.70 V (signoff sim signoff/core.toml hyst --corner tt).
 
 Cause
-   Not found yet. The layout drops the isolbox junction of the follower's
-   well, which Magic cannot extract, and the rising threshold at code 16 is
-   27 mV above the schematic's.
+   Two causes, found with short decks that printed VSTORE at the VTAP = VREF
+   crossing and at the PGOOD edge. The ladder and its switches were right.
+   First, xm_a and xm_fs were split into 0.5 um halves, whose narrow-width
+   threshold raised VREF by 2.8 mV (0.6%). The same split in the schematic
+   gave the extracted VREF to 0.1 mV. Second, every upper track ran above
+   the 50 um ladder units, so each comparator pin had a 55 um riser, and the
+   comparator's nodes carried 40 to 80 fF (o2 to x alone 22 fF). The
+   latency on the 1 mV/us triangle grew from 6.2 us to 13.4 us, which
+   raised the rising and lowered the falling threshold, and the 10 mV/us
+   fall to 0.70 V at code 31 outran it.
 
 Fix
-   Not done.
+   Devices narrower than 2 um stay whole, each upper track runs just above
+   the devices under it, and the comparator is placed in signal order. On
+   the extracted core, hyst at tt now gives rising thresholds 3.0 to 3.6 mV
+   above the schematic's and falling thresholds 4.0 to 4.6 mV below them at
+   codes 0, 16 and 31, and a latency of 4.25 us against 3.15 us. The rest
+   is the wiring capacitance of the comparator's nodes (12 to 42 fF each).
+
+2.6 VREF carried 0.5 pF of track
+--------------------------------
+
+Symptom
+   The extracted VREF had 0.6 pF to ground, and PGOOD came up high when
+   VSTORE was raised to 1.10 V in 10 us at code 16.
+
+Cause
+   Every net with pins above and below the row crossed at the row's left
+   end, so both VREF tracks ran the full 1000 um.
+
+Fix
+   A crossing now uses the free gap nearest the net's lower pins. VREF fell
+   to 0.22 pF. PGOOD still comes up high in that run, because 1.10 V lies
+   inside the hysteresis window, 8 mV under the rising threshold.
+
+2.7 Time step stalled at a trim inverter
+----------------------------------------
+
+Symptom
+   hystcore on the extracted core stopped with "timestep too small" at
+   xladder_trimb0 at the PGOOD edge, at both codes.
+
+Cause
+   Long parallel trim tracks couple trimb0 to TRIM4 and trimb1 with about
+   20 fF each.
+
+Fix
+   The bench tightens the truncation tolerance (trtol=1), as hyst does.
