@@ -8,7 +8,7 @@ CORNER  ?= tt
 BENCH   ?= powerup
 CORES   ?= $(shell nproc)
 
-.PHONY: all main sim offset crossings netlists test signoff pending check clean
+.PHONY: all main sim offset crossings netlists layout rules test signoff pending check clean
 
 all: check
 
@@ -45,12 +45,26 @@ netlists: build/ring173.sp
 	cmp build/ring173.sp benches/loads/ring173.sp
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON  ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	$(PYTHON) layout/finish.py build/layout/core_magic.gds build/layout/core.gds
+
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/core.gds
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
+# The rule tests run KLayout's Python, as layout/rules.py does.
 test:
-	tclsh tests/all.tcl
+	PYTHON_EXE=$(PYTHON) tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config -j $(CORES) || status=1; \
 	done; exit $$status
@@ -59,7 +73,14 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-check: netlists test signoff pending
+check: netlists test rules signoff pending
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Picture of the drawn core
+# ------------------------------------------------------------------------------
+.PHONY: picture
+picture: layout
+	$(PYTHON) layout/picture.py build/layout/core.gds doc/core_layout.png
