@@ -15,22 +15,22 @@ all: check
 # ------------------------------------------------------------------------------
 # Main job: the whole macro at typical
 # ------------------------------------------------------------------------------
-main: netlists
+main: netlists layout
 	signoff sim signoff/pop_rail.toml powerup --corner tt --out build/main
 
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/pop_rail.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
 
 # The comparator's input offset over 40 mismatch samples at each corner. Its
 # 3-sigma figure sets the limit of the comparator_margin row.
-offset: netlists
+offset: netlists layout
 	for corner in tt ss_cold ff_hot; do \
 	    signoff sim signoff/pop_rail.toml offset --corner $$corner --samples 40 --out build/sim/offset_$$corner || exit 1; \
 	done
 
 # Each block's shortest testbench at the crossings of the specified ranges,
 # outside CI. Writes doc/crossings.rst.
-crossings: netlists
+crossings: netlists layout
 	tclsh crossings/run.tcl build/crossings
 
 # ------------------------------------------------------------------------------

@@ -6,7 +6,7 @@ lappend auto_path [file join [pwd] tcl]
 package require poprail
 
 namespace eval ::poprail::powerup {
-    variable below   0.005     ;# V, start below the found threshold
+    variable below   0.003     ;# V, start below the found threshold
     variable store   50e-9     ;# F, bench store
     variable hold    0.05      ;# V, precharge level below the start
     variable settle  100e-6    ;# s, end of the hold below the start
@@ -29,10 +29,11 @@ proc ::poprail::powerup::body {code start} {
     variable settle
     variable charge
     variable store
-    return [string map [list @START@ [format %.4f $start] @HOLD@ [format %.4f [expr {$start - $hold}]] \
+    return [string map [list @OPTIONS@ [expr {[info exists ::env(POPRAIL_OPT)] ? $::env(POPRAIL_OPT) : {}}] @START@ [format %.4f $start] @HOLD@ [format %.4f [expr {$start - $hold}]] \
         @SETTLE@ $settle @RAISED@ [expr {$charge - 5e-6}] @CHARGE@ $charge @STORE@ $store \
         @OPEN@ [expr {$charge - 1e-6}] @OFF@ [expr {$charge - 0.99e-6}] \
         @TRIM@ [::poprail::bench::trim_lines $code vstore]] {
+@OPTIONS@
 vsourcep emfp   0 sin(0 0.1 900meg @CHARGE@)
 vsourcen emfn   0 sin(0 -0.1 900meg @CHARGE@)
 rsourcep emfp   srcp 25

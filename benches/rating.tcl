@@ -121,7 +121,7 @@ proc carried {data} {
 # ------------------------------------------------------------------------------
 
 ::poprail::bench::main {
-    set macro {circuits/core.sp circuits/pop_rail.sp benches/loads/lmatch.sp}
+    set macro {circuits/pop_rail.sp benches/loads/lmatch.sp}
     set records {}
     set cases {}
 

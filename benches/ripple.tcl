@@ -53,11 +53,11 @@ renable  enable en 1k
     set on     [expr {$opened + $::poprail::ripple::enable}]
     set stop   [expr {$on + $::poprail::ripple::after}]
 
-    set includes {circuits/core.sp circuits/pop_rail.sp benches/loads/lmatch.sp benches/loads/ring173.sp}
+    set includes {circuits/pop_rail.sp benches/loads/lmatch.sp benches/loads/ring173.sp}
     set session [::poprail::bench::session ripple "ripple at code $code" $includes \
         [::poprail::ripple::body $code $opened $on]]
     set send ::poprail::spice::send
-    set vectors {v(vstore) v(pgood) v(vload) v(xdut.xcore.vtap) v(xdut.vref) v(xdut.xcore.xcomp.o1) v(xdut.xcore.xcomp.e1)}
+    set vectors {v(vstore) v(pgood) v(vload) v(xdut.xcore.vtap) v(xdut.vref) v(xdut.xcore.xcomp_o1) v(xdut.xcore.xcomp_e1)}
     $send $session "save [join $vectors]"
     $send $session "tran 0.5u $stop 0 0.5u uic"
     set path [file join $folder ripple.txt]
@@ -71,8 +71,8 @@ renable  enable en 1k
     set vload  [::poprail::wave::column $data v(vload)]
     set vtap   [::poprail::wave::column $data v(xdut.xcore.vtap)]
     set vref   [::poprail::wave::column $data v(xdut.vref)]
-    set first  [::poprail::wave::column $data v(xdut.xcore.xcomp.o1)]
-    set diode  [::poprail::wave::column $data v(xdut.xcore.xcomp.e1)]
+    set first  [::poprail::wave::column $data v(xdut.xcore.xcomp_o1)]
+    set diode  [::poprail::wave::column $data v(xdut.xcore.xcomp_e1)]
 
     set level [::poprail::wave::value_at $times $supply $on]
     if {[::poprail::wave::value_at $times $pgood $on] < 0.9 * $level} {

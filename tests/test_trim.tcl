@@ -97,24 +97,24 @@ test near-known {a threshold 5 mV above the estimate is found} -body {
     format %.4f [::poprail::bench::threshold_near model::part 1.100]
 } -result 1.1050
 
-test near-edges {thresholds 15 mV either side of the estimate lie inside the window} -body {
+test near-edges {thresholds 12 mV either side of the estimate lie inside the window} -body {
     set found {}
-    foreach top {1.115 1.085} {
+    foreach top {1.112 1.088} {
         model::reset $top
         lappend found [format %.4f [::poprail::bench::threshold_near model::part 1.100]]
     }
     set found
-} -result {1.1150 1.0850}
+} -result {1.1120 1.0880}
 
-test near-above {a threshold 25 mV above the estimate fails} -body {
-    model::reset 1.125
+test near-above {a threshold 18 mV above the estimate fails} -body {
+    model::reset 1.118
     ::poprail::bench::threshold_near model::part 1.100
-} -returnCodes error -match glob -result {*never rose within 20 mV*}
+} -returnCodes error -match glob -result {*never rose within 15 mV*}
 
-test near-below {a threshold 25 mV below the estimate fails} -body {
-    model::reset 1.075
+test near-below {a threshold 18 mV below the estimate fails} -body {
+    model::reset 1.082
     ::poprail::bench::threshold_near model::part 1.100
-} -returnCodes error -match glob -result {*never rose within 20 mV*}
+} -returnCodes error -match glob -result {*never rose within 15 mV*}
 
 test near-garbled {an estimate that is not a number fails} -body {
     model::reset 1.105

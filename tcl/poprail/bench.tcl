@@ -86,12 +86,14 @@ proc ::poprail::bench::trim_lines {code supply {prefix trim}} {
 }
 
 # The detector core and the load switch, as the tester contacts them: VSTORE
-# forced through a probe resistance and VLOAD open. The deck must include
-# circuits/core.sp. The truncation tolerance is tightened because with the
-# default one the time step stalls at the comparator's edges.
+# forced through a probe resistance and VLOAD open. The core comes from the
+# run's cell netlist, which holds the extracted core. The truncation
+# tolerance is tightened because with the default one the time step stalls
+# at the comparator's edges. KLU solves the extracted core's matrix in about
+# two thirds of the time of the default solver.
 proc ::poprail::bench::detector_body {code} {
     return [string map [list @TRIM@ [trim_lines $code vstore]] {
-.option trtol=1
+.option trtol=1 klu
 vforce   force  0      pwl(0 0 1 0)
 rprobe   force  vstore 10
 xcore    vstore 0 pgood ready vref ltap ilim trim4 trim3 trim2 trim1 trim0 core
@@ -104,7 +106,7 @@ xcw_ready ready 0 cparasitic c=10f
 
 # The whole macro as the chip holds it. The deck's body instantiates xdut.
 proc ::poprail::bench::macro_session {name title body} {
-    set includes {circuits/core.sp circuits/pop_rail.sp benches/loads/lmatch.sp}
+    set includes {circuits/pop_rail.sp benches/loads/lmatch.sp}
     return [session $name $title $includes $body]
 }
 
@@ -146,32 +148,33 @@ proc ::poprail::bench::measured_threshold {part low high} {
     return $fine
 }
 
-# Rising threshold near a known estimate, from one slow ramp of 20 mV either
+# Rising threshold near a known estimate, from one slow ramp of 15 mV either
 # side of it: for a part whose threshold has just been measured at another
 # temperature, where the drift is a few millivolts.
 proc ::poprail::bench::threshold_near {part estimate} {
     if {![string is double -strict $estimate]} {
         error "estimate '$estimate' is not a number"
     }
-    set fine [{*}$part rising [expr {$estimate - 0.02}] [expr {$estimate + 0.02}]]
+    set fine [{*}$part rising [expr {$estimate - 0.015}] [expr {$estimate + 0.015}]]
     if {$fine eq {}} {
-        error "PGOOD was high at or never rose within 20 mV of $estimate V"
+        error "PGOOD was high at or never rose within 15 mV of $estimate V"
     }
     return $fine
 }
 
 # Trims the detector of this corner and sample at 27 C, then measures its
-# rising threshold at the corner's own temperature. Returns the code, that
+# rising threshold at the corner's own temperature near the target, which the
+# trimmed code lies within half a step of at 27 C. Returns the code, that
 # threshold and the time from the start of a power-up to READY at this
 # corner.
 proc ::poprail::bench::trimmed_detector {} {
     set folder  [folder]
-    set session [session detector "detector for the production trim" {circuits/core.sp} \
+    set session [session detector "detector for the production trim" {} \
         [detector_body 16]]
     set part [::poprail::tester::part $session $folder]
     set code [::poprail::trim::run $part]
     {*}$part temp [setting temp]
-    set threshold [measured_threshold $part 0.95 1.30]
+    set threshold [threshold_near $part $::poprail::trim::target]
     set ready [{*}$part ready]
     ::poprail::spice::stop $session
     return [list $code $threshold $ready]

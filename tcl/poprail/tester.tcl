@@ -12,10 +12,15 @@
 namespace eval ::poprail::tester {
     variable supply   1.20     ;# V, power-on level
     variable poweron  10e-6    ;# s, power-on ramp
-    variable ready    100e-6   ;# s, end of the power-on hold (READY by 68 us at ss_cold)
-    variable clear    0.77     ;# V, below every falling threshold, above the detector's floor
-    variable dwell    5e-6     ;# s, hold at the clear level and at the end of a probe
-    variable fast     20e3     ;# V/s, ramp between levels
+    variable ready    30e-6    ;# s, first check of READY during the power-up hold
+    variable check    10e-6    ;# s, hold between checks of READY
+    variable checks   12       ;# checks at most
+    variable after    10e-6    ;# s, hold after READY
+    variable clear    0.80     ;# V, clear level, where the comparator decides at ss
+    variable deep     0.76     ;# V, second clear level, above the floor at ff, 70 C
+    variable settle   10e-6    ;# s, hold at a clear level
+    variable dwell    5e-6     ;# s, hold at the end of a probe
+    variable fast     50e3     ;# V/s, ramp between levels
     variable slow     0.5e3    ;# V/s, ramp through a threshold
     variable approach 0.010    ;# V, slow ramp below a read level
     variable open     1e12     ;# ohm, a fuse-bank output that is off
@@ -80,16 +85,19 @@ proc ::poprail::tester::temperature {session value} {
 # ------------------------------------------------------------------------------
 
 # Points of a piecewise-linear VSTORE that starts at 'level' at time 'now'
-# and follows 'moves', each a target level and a rate in V/s (0 holds the
-# level for 'dwell'). Returns the points, the times at which each move ends
-# and the time of the last point.
+# and follows 'moves', each a target level and a rate in V/s, or a hold of
+# 'settle' (rate 'settle') or 'dwell' (rate 0). Returns the points, the times
+# at which each move ends and the time of the last point.
 proc ::poprail::tester::profile {now level moves} {
     variable dwell
+    variable settle
     set points [list 0 $level $now $level]
     set time $now
     set ends {}
     foreach {target rate} $moves {
-        if {$rate == 0} {
+        if {$rate eq "settle"} {
+            set time [expr {$time + $settle}]
+        } elseif {$rate == 0} {
             set time [expr {$time + $dwell}]
         } else {
             set time [expr {$time + abs($target - $level) / $rate}]
@@ -101,21 +109,30 @@ proc ::poprail::tester::profile {now level moves} {
     return [list $points $ends $time]
 }
 
-# Powers the part from 0 V to the supply and holds it until READY.
+# Powers the part from 0 V to the supply and holds it until READY has risen
+# and the reference has had a further 10 us, after three of its time
+# constants.
 proc ::poprail::tester::power {session} {
     variable state
     variable supply
     variable poweron
     variable ready
+    variable check
+    variable checks
+    variable after
     variable maxstep
     variable horizon
     set send ::poprail::spice::send
     $send $session "destroy all"
     $send $session "delete all"
-    $send $session "alter @vforce\[pwl\] = \[ 0 0 $poweron $supply $ready $supply \]"
+    $send $session "alter @vforce\[pwl\] = \[ 0 0 $poweron $supply \]"
     $send $session "save v(vstore) v(pgood) v(ready)"
     $send $session "stop when time > $ready"
     $send $session "tran 100n $horizon 0 $maxstep uic"
+    set up [::poprail::spice::advance $session {v(ready) v(vstore)} $check $checks ::poprail::tester::high]
+    $send $session "delete all"
+    $send $session "stop when time > [expr {$up + $after}]"
+    $send $session "resume"
     pause $session $supply
     dict set state($session) powered 1
 
@@ -126,13 +143,8 @@ proc ::poprail::tester::power {session} {
     dict set state($session) ready $time
 }
 
-# Time from the start of the last power-up to READY at half the supply.
-proc ::poprail::tester::ready {session} {
-    variable state
-    if {![dict exists $state($session) ready]} {
-        error "the part has not been powered up"
-    }
-    return [dict get $state($session) ready]
+proc ::poprail::tester::high {output supply} {
+    return [expr {$output > 0.9 * $supply}]
 }
 
 # Reads the time and sample count where the transient paused.
@@ -186,46 +198,55 @@ proc ::poprail::tester::run {session folder moves} {
 # Probes
 # ------------------------------------------------------------------------------
 
-# PGOOD after a slow ramp to 'level': 1 when high, 0 when low. PGOOD must be
-# low after the clear, or the read would say nothing.
-proc ::poprail::tester::read {session folder level} {
+# Lowers VSTORE until PGOOD reads low, as a tester clears the part: first to
+# the clear level, then, if PGOOD is still high, to the deep level. No single
+# level serves every corner, because the comparator stops deciding near
+# 0.78 V at ss, 27 C, while code 31 falls at 0.80 V at ff, 70 C.
+proc ::poprail::tester::clear {session folder} {
     variable clear
+    variable deep
+    variable fast
+    foreach level [list $clear $deep] {
+        lassign [run $session $folder [list $level $fast $level settle]] data
+        set supply [::poprail::wave::column $data svstore]
+        set output [::poprail::wave::column $data spgood]
+        if {[lindex $output end] < 0.5 * [lindex $supply end]} {
+            return
+        }
+    }
+    error "PGOOD was still high after the clear at $deep V"
+}
+
+# PGOOD after a slow ramp to 'level': 1 when high, 0 when low.
+proc ::poprail::tester::read {session folder level} {
     variable fast
     variable slow
     variable approach
-    set moves [list $clear $fast $clear 0 [expr {$level - $approach}] $fast $level $slow $level 0]
+    clear $session $folder
+    set moves [list [expr {$level - $approach}] $fast $level $slow $level 0]
     lassign [run $session $folder $moves] data ends
-    set times  [::poprail::wave::column $data stime]
     set supply [::poprail::wave::column $data svstore]
     set output [::poprail::wave::column $data spgood]
-    cleared $times $supply $output [lindex $ends 1]
     return [expr {[lindex $output end] > 0.5 * [lindex $supply end]}]
 }
 
 # Rising threshold on a ramp from 'low' to 'high' at the given rate. Empty when
 # PGOOD was already high at 'low' or never rose.
 proc ::poprail::tester::rising {session folder low high {rate {}}} {
-    variable clear
     variable fast
     variable slow
     if {$rate eq {}} {
         set rate $slow
     }
-    set moves [list $clear $fast $clear 0 $low $fast $high $rate $high 0]
+    clear $session $folder
+    set moves [list $low $fast $high $rate $high 0]
     lassign [run $session $folder $moves] data ends
     set times  [::poprail::wave::column $data stime]
     set supply [::poprail::wave::column $data svstore]
     set output [::poprail::wave::column $data spgood]
-    cleared $times $supply $output [lindex $ends 1]
-    set begin [lindex $ends 2]
+    set begin [lindex $ends 0]
     if {[::poprail::wave::value_at $times $output $begin] > 0.5 * [::poprail::wave::value_at $times $supply $begin]} {
         return {}
     }
     return [::poprail::wave::threshold $times $supply $output $begin]
-}
-
-proc ::poprail::tester::cleared {times supply output at} {
-    if {[::poprail::wave::value_at $times $output $at] > 0.5 * [::poprail::wave::value_at $times $supply $at]} {
-        error "PGOOD was still high after the clear at [format %.3f [::poprail::wave::value_at $times $supply $at]] V"
-    }
 }
