@@ -147,6 +147,15 @@ proc ::poprail::tester::high {output supply} {
     return [expr {$output > 0.9 * $supply}]
 }
 
+# Time from the start of the last power-up to READY at half the supply.
+proc ::poprail::tester::ready {session} {
+    variable state
+    if {![dict exists $state($session) ready]} {
+        error "the part has not been powered up"
+    }
+    return [dict get $state($session) ready]
+}
+
 # Reads the time and sample count where the transient paused.
 proc ::poprail::tester::pause {session level} {
     variable state
