@@ -135,6 +135,7 @@ proc ::poprail::tester::power {session} {
     $send $session "resume"
     pause $session $supply
     dict set state($session) powered 1
+    dict set state($session) high 1
 
     set text [$send $session "meas tran poprail_ready when v(ready)=[expr {0.5 * $supply}] rise=1"]
     if {![regexp {poprail_ready\s*=\s*(\S+)} $text -> time] || ![string is double -strict $time]} {
@@ -200,7 +201,11 @@ proc ::poprail::tester::run {session folder moves} {
     $send $session "let spgood = v(pgood)\[$first,$last\]"
     $send $session "setscale stime"
     $send $session "wrdata $path svstore spgood"
-    return [list [::poprail::wave::read $path] $ends]
+    set data [::poprail::wave::read $path]
+    set supply [::poprail::wave::column $data svstore]
+    set output [::poprail::wave::column $data spgood]
+    dict set state($session) high [expr {[lindex $output end] > 0.5 * [lindex $supply end]}]
+    return [list $data $ends]
 }
 
 # ------------------------------------------------------------------------------
@@ -210,16 +215,20 @@ proc ::poprail::tester::run {session folder moves} {
 # Lowers VSTORE until PGOOD reads low, as a tester clears the part: first to
 # the clear level, then, if PGOOD is still high, to the deep level. No single
 # level serves every corner, because the comparator stops deciding near
-# 0.78 V at ss, 27 C, while code 31 falls at 0.80 V at ff, 70 C.
+# 0.78 V at ss, 27 C, while code 31 falls at 0.80 V at ff, 70 C. A part whose
+# PGOOD already reads low is left as it is, because its ladder already holds
+# the rising threshold.
 proc ::poprail::tester::clear {session folder} {
+    variable state
     variable clear
     variable deep
     variable fast
+    if {[dict get $state($session) powered] && ![dict get $state($session) high]} {
+        return
+    }
     foreach level [list $clear $deep] {
-        lassign [run $session $folder [list $level $fast $level settle]] data
-        set supply [::poprail::wave::column $data svstore]
-        set output [::poprail::wave::column $data spgood]
-        if {[lindex $output end] < 0.5 * [lindex $supply end]} {
+        run $session $folder [list $level $fast $level settle]
+        if {![dict get $state($session) high]} {
             return
         }
     }
