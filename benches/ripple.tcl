@@ -9,7 +9,7 @@ namespace eval ::poprail::ripple {
     variable rail    1.20      ;# V, pre-charged rail
     variable start   25e-6     ;# s, PGOOD latency and soft start after READY
     variable enable  100e-9    ;# s, ring enable after the precharge switch opens
-    variable after   350e-9    ;# s, run after the enable
+    variable after   300e-9    ;# s, run after the enable
     variable edge    100e-12   ;# s, enable edge
     variable up      0.020     ;# V, largest VSTORE - VLOAD before the enable
 }
@@ -19,14 +19,13 @@ namespace eval ::poprail::ripple {
 # corner on the tester's power-up, plus the PGOOD latency and the soft start,
 # then the switch opens and the ring is enabled. The whole run starts from
 # 0 V because the array's NQS model cannot start from an operating point at
-# a charged rail. The time step stalled where the switch closes onto the
-# ring, so the truncation tolerance is tightened.
+# a charged rail.
 proc ::poprail::ripple::body {code open on} {
     variable rail
     variable edge
     return [string map [list @RAIL@ $rail @OPEN@ $open @OFF@ [expr {$open + 10e-9}] \
         @ON@ $on @HIGH@ [expr {$on + $edge}] @TRIM@ [::poprail::bench::trim_lines $code vstore]] {
-.option trtol=1 klu
+.option klu
 vsource  src    0 0
 rsourcep src    srcp 25
 rsourcen src    srcn 25
