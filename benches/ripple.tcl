@@ -19,13 +19,14 @@ namespace eval ::poprail::ripple {
 # corner on the tester's power-up, plus the PGOOD latency and the soft start,
 # then the switch opens and the ring is enabled. The whole run starts from
 # 0 V because the array's NQS model cannot start from an operating point at
-# a charged rail.
+# a charged rail. The time step stalls at PGOOD's rise in the precharge with
+# the default truncation tolerance, so it is tightened.
 proc ::poprail::ripple::body {code open on} {
     variable rail
     variable edge
     return [string map [list @RAIL@ $rail @OPEN@ $open @OFF@ [expr {$open + 10e-9}] \
         @ON@ $on @HIGH@ [expr {$on + $edge}] @TRIM@ [::poprail::bench::trim_lines $code vstore]] {
-.option klu
+.option trtol=1 klu
 vsource  src    0 0
 rsourcep src    srcp 25
 rsourcen src    srcn 25
