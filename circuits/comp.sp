@@ -57,7 +57,8 @@ xm_gn2  PGOOD  readyb VSS    VSS    sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.
 xm_hp   HYST   PGOOD  VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xm_hn   HYST   PGOOD  VSS    VSS    sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* PGOOD carries ten times more capacitance to VSS than its few fF to VSTORE.
-xc_pg   PGOOD  VSS    cap_cmim w=5u l=5u                                                                 ; about 40 fF
+* PGOOD carries ten times more capacitance to VSS than the drawn core couples
+* to it from VSTORE and from nets that follow VSTORE at power-up (about 8 fF).
+xc_pg   PGOOD  VSS    cap_cmim w=8u l=8u                                                                 ; about 100 fF
 
 .ends comp
