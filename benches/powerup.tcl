@@ -29,11 +29,11 @@ proc ::poprail::powerup::body {code start} {
     variable settle
     variable charge
     variable store
-    return [string map [list @OPTIONS@ [expr {[info exists ::env(POPRAIL_OPT)] ? $::env(POPRAIL_OPT) : {}}] @START@ [format %.4f $start] @HOLD@ [format %.4f [expr {$start - $hold}]] \
+    return [string map [list @START@ [format %.4f $start] @HOLD@ [format %.4f [expr {$start - $hold}]] \
         @SETTLE@ $settle @RAISED@ [expr {$charge - 5e-6}] @CHARGE@ $charge @STORE@ $store \
         @OPEN@ [expr {$charge - 1e-6}] @OFF@ [expr {$charge - 0.99e-6}] \
         @TRIM@ [::poprail::bench::trim_lines $code vstore]] {
-@OPTIONS@
+.option klu
 vsourcep emfp   0 sin(0 0.1 900meg @CHARGE@)
 vsourcen emfn   0 sin(0 -0.1 900meg @CHARGE@)
 rsourcep emfp   srcp 25
