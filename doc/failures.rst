@@ -414,3 +414,49 @@ Cause
 
 Fix
    The bench tightens the truncation tolerance (trtol=1), as hyst does.
+
+3.8 PGOOD chattered at the threshold on the tester's ramp
+---------------------------------------------------------
+
+Symptom
+   On the extracted core, the trim search at tt saw PGOOD rise and fall five
+   times between 1.0986 and 1.1000 V on the 0.5 mV/us ramp of its last
+   probe. The schematic rose once. The chatter testbench at tt gave 5 edges
+   at code 16 and 3 at code 31, and each such ramp cost 2 to 3 s of CPU.
+
+Cause
+   HYST's upper track ran beside the ladder's tracks over the whole resistor
+   row, and its riser rose beside those of n5 and n6 at the hysteresis
+   switch. This gave 35 fF from HYST to n6, 22 fF to n8 and 10 fF to n5,
+   all megohm nodes. When PGOOD rose, the falling HYST pulled VTAP down
+   before the switch had closed, so the comparator decided again. With
+   these capacitors taken out of the extracted netlist the chatter
+   testbench gave one edge. Taking out the 20 fF from the comparator's
+   full-swing nets onto nbias, nbc, IBIAS and the first stage instead
+   changed nothing.
+
+Fix
+   HYST leaves its drivers downwards and runs in the lower channel under
+   the VSTORE and VSS tracks, and rises only beside the switch. The
+   comparator's full-swing nets take the lowest upper tracks under a VSS
+   shield, and the bias mirror is placed beside the reference. HYST now
+   couples 0.92 fF to n6 and 0.89 fF to n5, and no full-swing net couples
+   more than 0.53 fF (o1 to d2) onto nbias, nbc, IBIAS or the first stage.
+   The chatter testbench gives one edge at both codes at tt, ss_cold and
+   ff_hot (signoff run signoff/core.toml), and the trim search at tt took
+   26 s of CPU instead of 38 s.
+
+3.9 Layout built from a stale GDS
+---------------------------------
+
+Symptom
+   After an edit that broke layout/core.tcl, make layout passed and the
+   checks ran on the previous drawing.
+
+Cause
+   Magic reports a script error but exits with status 0, and finish.py
+   read the GDS that the last good run had left.
+
+Fix
+   The script deletes its GDS before drawing, so a failed run leaves none
+   and finish.py stops make.

@@ -4,8 +4,8 @@
 # Run in batch: magic -dnull -noconsole -rcfile <kit magicrc> layout/core.tcl
 # Devices come from the kit's generators with the sizes in circuits/*.sp. Each
 # device sits in one row, its pins rise on Metal2 to Metal3 tracks above the
-# row (bodies and lower resistor ends drop to tracks below), and a net that
-# needs both channels crosses on Metal4 at the left edge.
+# row (bodies, lower resistor ends and HYST drop to tracks below), and a net
+# that needs both channels crosses on Metal4 in a gap between devices.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out  [file join $root build layout]
@@ -13,6 +13,8 @@ if {[info exists env(LAYOUT_OUT)]} {set out [file normalize $env(LAYOUT_OUT)]}
 file mkdir [file join $out mag]
 cd [file join $out mag]
 foreach stale [glob -nocomplain *.mag] {file delete $stale}
+# A script error leaves no GDS behind, so make stops at finish.py
+file delete [file join $out core_magic.gds]
 
 # ------------------------------------------------------------------------------
 # Netlist reading
@@ -90,8 +92,9 @@ set comp_pairs {
     {xcomp.xm_cs1 xcomp.xm_cs2}
     {xcomp.xm_ld1 xcomp.xm_ld2}
 }
-set comp_stage2 {xcomp.xm_p2 xcomp.xm_p2c xcomp.xm_n2c xcomp.xm_n2}
-set comp_bias   {{xcomp.xm_bd xcomp.xm_bm}}
+set comp_stage2  {xcomp.xm_p2 xcomp.xm_p2c xcomp.xm_n2c xcomp.xm_n2}
+set comp_bias    {{xcomp.xm_bd xcomp.xm_bm}}
+set comp_cascode {xcomp.xm_bc}
 set vref_pairs {
     {xvref.xm_p1 xvref.xm_p2}
     {xvref.xm_a  xvref.xm_fs}
@@ -249,8 +252,12 @@ proc place_pair {group} {
 # Comparator in signal order, so its inner nets stay short
 foreach group $comp_pairs {place_pair $group}
 foreach name $comp_stage2 {place_device $name; done $name}
+set bias [concat {*}$comp_bias $comp_cascode]
+dict for {name device} $devices {if {[string match xcomp.* $name] && $name ni $bias} {place_device $name; done $name}}
+
+# Bias mirror beside the reference, where no swing track passes over its pins
 foreach group $comp_bias {place_pair $group}
-dict for {name device} $devices {if {[string match xcomp.* $name]} {place_device $name; done $name}}
+foreach name $comp_cascode {place_device $name; done $name}
 
 # Reference last, so resized devices only move what follows them
 foreach group $vref_pairs {place_pair $group}
@@ -371,6 +378,7 @@ foreach line [split $text \n] {
 
 # pins: net x y side (up or down)
 set pins {}
+set lowered {HYST}
 set stacks {}
 foreach instance $instances {
     lassign $instance inst name kind nets bbox
@@ -408,7 +416,9 @@ foreach instance $instances {
                     rect metal1 [expr {$dx + $side * $inner}] [expr {$dy - $ring_y + 0.18}] \
                                 [expr {$dx + $side * $outer}] [expr {$dy + $ring_y - 0.18}]
                 }
-                lappend pins [list $net [expr {$lx + $dx}] [expr {$ly + $dy}] up $role]
+                # HYST leaves its drivers downwards and runs under the supply tracks, away from the ladder
+                set side [expr {$net in $lowered && $label ne "G" ? "down" : "up"}]
+                lappend pins [list $net [expr {$lx + $dx}] [expr {$ly + $dy}] $side $role]
             }
             lappend pins [list $body {*}[dict get $at B] down ring]
             # A short gate's contacts hold less Metal1 than M1.d asks, so each
@@ -488,7 +498,8 @@ set keys [lmap key [dict keys $spans down,*] {list $key [llength [dict get $span
 foreach entry [lsort -integer -index 1 $keys] {
     set net [string range [lindex $entry 0] 5 end]
     if {![dict exists $spans up,$net]} continue
-    set places [dict get $spans down,$net]
+    # A lowered net crosses beside its one upper pin, so its upper track is a stub
+    set places [dict get $spans [expr {$net in $lowered ? "up" : "down"}],$net]
     set target [expr {[tcl::mathop::+ {*}$places] / [llength $places]}]
     set best [lindex [lsort -real -index 1 [lmap gap $gaps {list $gap [expr {abs($gap - $target)}]}]] 0 0]
     set gaps [lsearch -all -inline -not -exact $gaps $best]
@@ -510,7 +521,17 @@ proc skyline {left right} {
     }
     return [expr {ceil($top / 0.5) * 0.5 + 2.0}]
 }
+proc overlaps {track left right} {
+    lassign $track y x1 x2
+    return [expr {$x1 < $right + 0.5 && $x2 > $left - 0.5}]
+}
+
+# The comparator's full-swing nets take the lowest upper tracks, so their
+# risers end before those of the bias and first-stage nets beside them.
+set swing {xcomp.o1 xcomp.p2 xcomp.o2 xcomp.n2 xcomp.x xcomp.readyb xcomp.g1 PGOOD}
+
 set tracks {}
+set shield {}
 foreach side {up down} {
     set intervals {}
     foreach key [dict keys $spans $side,*] {
@@ -519,25 +540,63 @@ foreach side {up down} {
         set right [expr {max([tcl::mathfunc::max {*}$places] + 0.15, $left + 0.8)}]
         lappend intervals [list [string range $key [string length $side,] end] $left $right]
     }
-    set intervals [lsort -real -index 1 $intervals]
-    set vtap [lsearch -index 0 -exact $intervals VTAP]
-    if {$vtap >= 0} {set intervals [linsert [lreplace $intervals $vtap $vtap] 0 [lindex $intervals $vtap]]}
-    set taken {}
-    foreach interval $intervals {
-        lassign $interval net left right
-        set ty [expr {$side eq "up" ? [skyline $left $right] : -2.0}]
-        set step [expr {$side eq "up" ? $track_pitch : -$track_pitch}]
-        while {[llength [lsearch -all -inline -exact [lmap track $taken {
-            lassign $track y x1 x2
-            expr {$x1 < $right + 0.5 && $x2 > $left - 0.5 ? $y : "-"}
-        }] $ty]]} {
-            set ty [expr {$ty + $step}]
+    set first {}; set later {}
+    foreach interval [lsort -real -index 1 $intervals] {
+        set net [lindex $interval 0]
+        if {$net eq "VTAP"} {
+            set first [linsert $first 0 $interval]
+        } elseif {$net in $swing} {
+            lappend first $interval
+        } else {
+            lappend later $interval
         }
-        lappend taken [list $ty $left $right]
-        dict set tracks $side,$net [list $ty $left $right]
-        rect metal3 $left [expr {$ty - 0.1}] $right [expr {$ty + 0.1}]
+    }
+    set taken {}
+    foreach group {first later} {
+        foreach interval [set $group] {
+            lassign $interval net left right
+            set ty [expr {$side eq "up" ? [skyline $left $right] : -2.0}]
+            set step [expr {$side eq "up" ? $track_pitch : -$track_pitch}]
+            # Quiet nets stay above the shield wherever they share its span
+            if {$side eq "up" && $shield ne "" && [overlaps $shield $left $right]} {set ty [expr {max($ty, [lindex $shield 0] + $track_pitch)}]}
+            while {[llength [lsearch -all -inline -exact [lmap track $taken {
+                expr {[overlaps $track $left $right] ? [lindex $track 0] : "-"}
+            }] $ty]]} {
+                set ty [expr {$ty + $step}]
+            }
+            lappend taken [list $ty $left $right]
+            dict set tracks $side,$net [list $ty $left $right]
+            rect metal3 $left [expr {$ty - 0.1}] $right [expr {$ty + 0.1}]
+        }
+
+        # A VSS track over the whole swing band shields the nets above it
+        if {$group eq "first" && $side eq "up"} {
+            set band [lmap net $swing {dict get $tracks up,$net}]
+            set sy [expr {[tcl::mathfunc::max {*}[lmap track $band {lindex $track 0}]] + $track_pitch}]
+            set sx1 [tcl::mathfunc::min {*}[lmap track $band {lindex $track 1}]]
+            set sx2 [tcl::mathfunc::max {*}[lmap track $band {lindex $track 2}]]
+            foreach track $taken {
+                if {[lindex $track 0] == $sy && [overlaps $track $sx1 $sx2]} {error "shield at $sy um meets a track"}
+            }
+            set shield [list $sy $sx1 $sx2]
+            lappend taken $shield
+            rect metal3 $sx1 [expr {$sy - 0.1}] $sx2 [expr {$sy + 0.1}]
+        }
     }
 }
+
+# The shield joins every VSS riser that passes through it
+lassign $shield sy sx1 sx2
+set ties 0
+foreach pin $routed {
+    lassign $pin net px py side
+    if {$net ne "VSS" || $side ne "up" || $px < $sx1 + 0.1 || $px > $sx2 - 0.1} continue
+    if {$py < $sy - 0.2 && [lindex [dict get $tracks up,VSS] 0] > $sy + 0.2} {
+        pad via2 $px $sy 0.2 0.2
+        incr ties
+    }
+}
+if {$ties == 0} {error "the shield over the swing band meets no VSS riser"}
 
 # ------------------------------------------------------------------------------
 # Pins to tracks, crossings, labels
