@@ -422,7 +422,7 @@ Symptom
    On the extracted core, the trim search at tt saw PGOOD rise and fall five
    times between 1.0986 and 1.1000 V on the 0.5 mV/us ramp of its last
    probe. The schematic rose once. The chatter testbench at tt gave 5 edges
-   at code 16 and 3 at code 31, and each such ramp cost 2 to 3 s of CPU.
+   at code 16 and 3 at code 31. The trim search at tt took 38 s of CPU.
 
 Cause
    HYST's upper track ran beside the ladder's tracks over the whole resistor
@@ -443,8 +443,8 @@ Fix
    couples 0.92 fF to n6 and 0.89 fF to n5, and no full-swing net couples
    more than 0.53 fF (o1 to d2) onto nbias, nbc, IBIAS or the first stage.
    The chatter testbench gives one edge at both codes at tt, ss_cold and
-   ff_hot (signoff run signoff/core.toml), and the trim search at tt took
-   26 s of CPU instead of 38 s.
+   ff_hot (signoff run signoff/core.toml), and the trim search at tt now
+   takes 26 s.
 
 3.9 Layout built from a stale GDS
 ---------------------------------
