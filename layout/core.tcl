@@ -212,10 +212,14 @@ dict for {name slots} $chains {
     # VTAP sits at the right-hand end of both of its segments, next to the quad
     if {$first eq "VTAP"} {set slots [lsort -integer -decreasing $slots]} else {set slots [lsort -integer $slots]}
     set count [llength $slots]
+    # Every other unit is turned over, so a link joins two tops or two bottoms
+    # and needs no riser past the units; the segment's last end is on top.
+    set parity [expr {$count % 2}]
     for {set i 0} {$i < $count} {incr i} {
         set left  [expr {$i == 0 ? $first : "$name.u$i"}]
         set right [expr {$i == $count - 1 ? $last : "$name.u[expr {$i + 1}]"}]
-        lset placed [lindex $slots $i] [list $name.u$i rhigh [list $left $right $substrate] $unit_params]
+        set ends [expr {($i + $parity) % 2 ? [list $right $left] : [list $left $right]}]
+        lset placed [lindex $slots $i] [list $name.u$i rhigh [list {*}$ends $substrate] $unit_params]
     }
     done $name
 }
@@ -545,7 +549,8 @@ foreach side {up down} {
         set net [lindex $interval 0]
         if {$net eq "VTAP"} {
             set first [linsert $first 0 $interval]
-        } elseif {$net in $swing} {
+        } elseif {$net in $swing || ($side eq "down" && [string match xladder.*.u* $net])} {
+            # Lower ladder links lie nearest the row, above VSS, VSTORE and HYST
             lappend first $interval
         } else {
             lappend later $interval
