@@ -436,15 +436,15 @@ Cause
    changed nothing.
 
 Fix
-   HYST leaves its drivers downwards and runs in the lower channel under
-   the VSTORE and VSS tracks, and rises only beside the switch. The
-   comparator's full-swing nets take the lowest upper tracks under a VSS
-   shield, and the bias mirror is placed beside the reference. HYST now
-   couples 0.92 fF to n6 and 0.89 fF to n5, and no full-swing net couples
-   more than 0.53 fF (o1 to d2) onto nbias, nbc, IBIAS or the first stage.
-   The chatter testbench gives one edge at both codes at tt, ss_cold and
-   ff_hot (signoff run signoff/core.toml), and the trim search at tt now
-   takes 26 s.
+   The comparator's full-swing nets and HYST take the lowest tracks over
+   the comparator, under a VSS shield, and HYST rises to the switch only
+   beside it. The bias mirror is placed beside the reference, and the
+   ladder now lies in a row of its own above the comparator, so no
+   full-swing track runs beside a ladder track. HYST couples 0.92 fF to n6
+   and 0.89 fF to n5, and no full-swing net couples more than 0.53 fF (o1
+   to d2) onto nbias, nbc, IBIAS or the first stage. The chatter
+   testbench gives one edge at both codes at tt, ss_cold and ff_hot
+   (signoff run signoff/core.toml), and the trim search at tt takes 26 s.
 
 3.9 Layout built from a stale GDS
 ---------------------------------
@@ -460,3 +460,21 @@ Cause
 Fix
    The script deletes its GDS before drawing, so a failed run leaves none
    and finish.py stops make.
+
+3.10 Risers of both rows met between them
+-----------------------------------------
+
+Symptom
+   Once the ladder was drawn as a row above the comparator, LVS joined VTAP
+   to VREF, and DRC found one M2.b and one V2.b error on the VSS track
+   between the rows.
+
+Cause
+   The channel between the rows holds Metal2 risers from both rows. A
+   riser that comes down from a ladder unit to a low track, such as VTAP's,
+   met a riser of the lower row that rose past it at the same place.
+
+Fix
+   A net with pins in that channel from both rows joins its upper-row pins
+   on Metal4, and no Metal4 crossing of a row is placed within 1 um of such
+   a pin. Nets of the upper row alone take the tracks nearest that row.

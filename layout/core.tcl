@@ -2,10 +2,11 @@
 # core.tcl  Magic script drawing the detector core cell
 # ==============================================================================
 # Run in batch: magic -dnull -noconsole -rcfile <kit magicrc> layout/core.tcl
-# Devices come from the kit's generators with the sizes in circuits/*.sp. Each
-# device sits in one row, its pins rise on Metal2 to Metal3 tracks above the
-# row (bodies, lower resistor ends and HYST drop to tracks below), and a net
-# that needs both channels crosses on Metal4 in a gap between devices.
+# Devices come from the kit's generators with the sizes in circuits/*.sp. The
+# comparator and the reference form the lower row and the ladder the upper
+# row. Pins rise on Metal2 to Metal3 tracks above their row, bodies and lower
+# resistor ends drop to tracks below it, and a net that needs more than one
+# channel crosses a row on Metal4 in a gap between devices.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out  [file join $root build layout]
@@ -170,14 +171,14 @@ foreach k $pairs {
     dict lappend given $best $k
     dict lappend offsets $best $k [expr {-$k}]
 }
-set row {}
+set sequence {}
 dict for {name places} $offsets {
     if {abs([tcl::mathop::+ {*}$places]) > 0 || [llength $places] != [dict get $segments $name]} {
         error "segment $name is not centred"
     }
-    foreach place $places {lappend row [list $place $name]}
+    foreach place $places {lappend sequence [list $place $name]}
 }
-set row [lsort -integer -index 0 $row]
+set sequence [lsort -integer -index 0 $sequence]
 puts "LADDER centroid offsets all zero over $total units"
 
 # ------------------------------------------------------------------------------
@@ -192,41 +193,7 @@ proc place_device {name} {
 }
 proc done {name} {global devices; dict unset devices $name}
 
-# Ladder inputs, then its switches, the hysteresis switch next to the
-# resistors so that HYST and READY run no longer beside each other than needed
-set near {xladder.xc_rp xladder.xc_rn xladder.xs_t0 xladder.xs_t1 xladder.xs_t2 xladder.xs_t3 xladder.xs_t4 xladder.xs_h}
-dict for {name device} $devices {
-    if {[string match xladder.* $name] && [lindex $device 0] ne "rhigh" && $name ni $near} {place_device $name; done $name}
-}
-foreach name $near {place_device $name; done $name}
-
-# Ladder resistors: two dummies each end, units chained left to right
-set unit_params [list w 0.5u l ${unit_length}u]
-place [list ladder.gap gap {} {}]
-foreach k {1 2} {place [list xladder.dummy_l$k rhigh {VSS VSS VSS} $unit_params]}
-set chains {}
-foreach entry $row {dict lappend chains [lindex $entry 1] [llength $placed]; place {}}
-dict for {name slots} $chains {
-    lassign [dict get $devices $name] kind nets params
-    lassign $nets first last substrate
-    # VTAP sits at the right-hand end of both of its segments, next to the quad
-    if {$first eq "VTAP"} {set slots [lsort -integer -decreasing $slots]} else {set slots [lsort -integer $slots]}
-    set count [llength $slots]
-    # Every other unit is turned over, so a link joins two tops or two bottoms
-    # and needs no riser past the units; the segment's last end is on top.
-    set parity [expr {$count % 2}]
-    for {set i 0} {$i < $count} {incr i} {
-        set left  [expr {$i == 0 ? $first : "$name.u$i"}]
-        set right [expr {$i == $count - 1 ? $last : "$name.u[expr {$i + 1}]"}]
-        set ends [expr {($i + $parity) % 2 ? [list $right $left] : [list $left $right]}]
-        lset placed [lindex $slots $i] [list $name.u$i rhigh [list {*}$ends $substrate] $unit_params]
-    }
-    done $name
-}
-foreach k {1 2} {place [list xladder.dummy_r$k rhigh {VSS VSS VSS} $unit_params]}
-place [list ladder.gap gap {} {}]
-
-# Comparator: the quad first, next to VTAP
+# Comparator: the quad first, at the left end under VTAP
 lassign $quad first second
 set inner [halves $first]; set outer [halves $second]
 place [dummy_of $first]
@@ -263,9 +230,47 @@ dict for {name device} $devices {if {[string match xcomp.* $name] && $name ni $b
 foreach group $comp_bias {place_pair $group}
 foreach name $comp_cascode {place_device $name; done $name}
 
-# Reference last, so resized devices only move what follows them
+# Reference last in the lower row, so resized devices only move what follows
 foreach group $vref_pairs {place_pair $group}
 dict for {name device} $devices {if {[string match xvref.* $name]} {place_device $name; done $name}}
+
+# ------------------------------------------------------------------------------
+# Upper row: the ladder, its VTAP end over the quad
+# ------------------------------------------------------------------------------
+place [list row.upper row {} {}]
+
+# Ladder resistors: two dummies each end, units chained left to right
+set unit_params [list w 0.5u l ${unit_length}u]
+place [list ladder.gap gap {} {}]
+foreach k {1 2} {place [list xladder.dummy_l$k rhigh {VSS VSS VSS} $unit_params]}
+set chains {}
+foreach entry $sequence {dict lappend chains [lindex $entry 1] [llength $placed]; place {}}
+dict for {name slots} $chains {
+    lassign [dict get $devices $name] kind nets params
+    lassign $nets first last substrate
+    set count [llength $slots]
+    # VTAP sits at the left-hand end of both of its segments, on the units'
+    # lower ends, so it drops straight to the quad below
+    if {$last eq "VTAP"} {set slots [lsort -integer -decreasing $slots]} else {set slots [lsort -integer $slots]}
+    # Every other unit is turned over, so a link joins two tops or two bottoms
+    # and needs no riser past the units; the segment's last end is on top.
+    set parity [expr {$first eq "VTAP" ? 1 : $last eq "VTAP" ? ($count - 1) % 2 : $count % 2}]
+    for {set i 0} {$i < $count} {incr i} {
+        set left  [expr {$i == 0 ? $first : "$name.u$i"}]
+        set right [expr {$i == $count - 1 ? $last : "$name.u[expr {$i + 1}]"}]
+        set ends [expr {($i + $parity) % 2 ? [list $right $left] : [list $left $right]}]
+        lset placed [lindex $slots $i] [list $name.u$i rhigh [list {*}$ends $substrate] $unit_params]
+    }
+    done $name
+}
+foreach k {1 2} {place [list xladder.dummy_r$k rhigh {VSS VSS VSS} $unit_params]}
+place [list ladder.gap gap {} {}]
+
+# The hysteresis switch next to the resistors, then the trim switches and the
+# TRIM inputs, so that HYST and READY run no longer beside each other than needed
+set near {xladder.xs_h xladder.xs_t4 xladder.xs_t3 xladder.xs_t2 xladder.xs_t1 xladder.xs_t0 xladder.xc_rn xladder.xc_rp}
+foreach name $near {place_device $name; done $name}
+foreach name [lreverse [dict keys $devices xladder.*]] {place_device $name; done $name}
 if {[dict size $devices]} {error "devices left unplaced: [dict keys $devices]"}
 
 # ------------------------------------------------------------------------------
@@ -309,20 +314,28 @@ proc generate {inst kind params} {
 set isolated {}
 set gaps {}
 set index 0
+set row 0
+set base 0.0
+# The upper row is drawn high and moved down once the channel between the
+# rows is packed, because the channel's height is known only then.
+set drawn_base 400.0
 foreach entry $placed {
     lassign $entry name kind nets params
-    if {$kind eq "gap"} {lappend gaps [expr {$x + 2.0}]; set x [expr {$x + 4.0}]; continue}
+    if {$kind eq "row"} {incr row; set base $drawn_base; set x 0.0; continue}
+    if {$kind eq "gap"} {lappend gaps [list $row [expr {$x + 2.0}]]; set x [expr {$x + 4.0}]; continue}
     set inst d[incr index]
     set margin [expr {$kind eq "cap_cmim" ? 3.0 : 0.0}]
-    set y0 0.0
+    set y0 $base
     if {[string match *_nmos $kind] && [lindex $nets 3] ne "VSS"} {
+        if {$row > 0} {error "$name: an isolated device in the upper row"}
         set margin 3.0
         set y0 3.0
     }
+    if {$kind eq "cap_cmim" && $row > 0} {error "$name: a capacitor in the upper row"}
     box values [expr {$x + $margin}] $y0 [expr {$x + $margin}] $y0
     if {[catch {generate $inst $kind $params} bbox]} {error "$name: $bbox"}
-    lappend instances [list $inst $name $kind $nets $bbox]
-    if {$y0 > 0} {
+    lappend instances [list $inst $name $kind $nets $bbox $row]
+    if {$y0 > $base} {
         lassign $bbox left bottom right top
         box values [expr {$left - 2.0}] [expr {$bottom - 2.0}] [expr {$right + 2.0}] [expr {$top + 2.0}]
         sg13g2::deep_nwell_draw
@@ -339,7 +352,7 @@ foreach entry $placed {
         set x [expr {$x + $unit_pitch}]
     } else {
         set x [expr {[lindex $bbox 2] + $margin + $pitch_gap}]
-        lappend gaps [expr {$x - $pitch_gap / 2}]
+        lappend gaps [list $row [expr {$x - $pitch_gap / 2}]]
     }
 }
 
@@ -380,12 +393,13 @@ foreach line [split $text \n] {
     }
 }
 
-# pins: net x y side (up or down)
+# pins: net x y side (up or down) kind row. Metal1 waits in 'later' until
+# the upper row has moved to its place.
 set pins {}
-set lowered {HYST}
+set later {}
 set stacks {}
 foreach instance $instances {
-    lassign $instance inst name kind nets bbox
+    lassign $instance inst name kind nets bbox row
     lassign [dict get $offsets $inst] cell dx dy
     set labels [mag_labels $cell]
     set at {}
@@ -417,26 +431,24 @@ foreach instance $instances {
                     set outer [expr {$ring_x - 0.18}]
                     if {$outer - $inner < 0.21} {error "$name: no room for a Metal1 bar"}
                     set side [expr {$lx < 0 ? -1 : 1}]
-                    rect metal1 [expr {$dx + $side * $inner}] [expr {$dy - $ring_y + 0.18}] \
-                                [expr {$dx + $side * $outer}] [expr {$dy + $ring_y - 0.18}]
+                    lappend later [list metal1 [expr {$dx + $side * $inner}] [expr {$dy - $ring_y + 0.18}] \
+                                           [expr {$dx + $side * $outer}] [expr {$dy + $ring_y - 0.18}] $row]
                 }
-                # HYST leaves its drivers downwards and runs under the supply tracks, away from the ladder
-                set side [expr {$net in $lowered && $label ne "G" ? "down" : "up"}]
-                lappend pins [list $net [expr {$lx + $dx}] [expr {$ly + $dy}] $side $role]
+                lappend pins [list $net [expr {$lx + $dx}] [expr {$ly + $dy}] up $role $row]
             }
-            lappend pins [list $body {*}[dict get $at B] down ring]
+            lappend pins [list $body {*}[dict get $at B] down ring $row]
             # A short gate's contacts hold less Metal1 than M1.d asks, so each
             # is widened to 0.58 um, which still clears the diffusion strips.
             foreach contact [mag_rects $cell polycont] {
                 lassign $contact x1 y1 x2 y2
                 set cx [expr {($x1 + $x2) / 2 + $dx}]
-                rect metal1 [expr {$cx - 0.29}] [expr {$y1 + $dy}] [expr {$cx + 0.29}] [expr {$y2 + $dy}]
+                lappend later [list metal1 [expr {$cx - 0.29}] [expr {$y1 + $dy}] [expr {$cx + 0.29}] [expr {$y2 + $dy}] $row]
             }
         }
         rhigh {
             lassign $nets first second
-            lappend pins [list $first {*}[dict get $at R1] up rhigh]
-            lappend pins [list $second {*}[dict get $at R2] down rhigh]
+            lappend pins [list $first {*}[dict get $at R1] up rhigh $row]
+            lappend pins [list $second {*}[dict get $at R2] down rhigh $row]
         }
         cap_cmim {
             lassign $nets top bottom
@@ -447,12 +459,15 @@ foreach instance $instances {
 }
 
 # ------------------------------------------------------------------------------
-# Wiring helpers
+# Channels
 # ------------------------------------------------------------------------------
+# Channel 0 lies under the lower row, channel 1 between the rows and channel 2
+# over the upper row. A pin of row r goes down into channel r or up into r + 1.
+proc channel {row side} {return [expr {$row + ($side eq "up")}]}
 
 foreach ring $isolated {
     lassign $ring net rx ry
-    lappend pins [list $net $rx $ry down well]
+    lappend pins [list $net $rx $ry down well 0]
 }
 
 # Capacitor plates reach Metal2 through a stack beside the plate
@@ -469,134 +484,270 @@ foreach stack $stacks {
         rect metal5 $sx [expr {$cy - 0.45}] [expr {$cell_left + 0.3}] [expr {$cy + 0.45}]
     }
     foreach layer {via4 via3 via2} {pad $layer $sx $cy 0.4 0.4}
-    lappend pins [list $net $sx $cy up stack]
+    lappend pins [list $net $sx $cy up stack 0]
 }
 
-# A lower resistor end whose net also has upper pins rises in the gap to its right
-set upper {}
-foreach pin $pins {if {[lindex $pin 3] eq "up"} {dict set upper [lindex $pin 0] 1}}
+# A lower resistor end rises in the gap to its right when its net has upper
+# pins in the same row and nothing from the other row below it
+set counts {}
+foreach pin $pins {
+    lassign $pin net px py side kind row
+    dict incr counts [channel $row $side],$net,$row
+}
+proc pins_in {ch net {except -1}} {
+    global counts
+    set total 0
+    foreach row {0 1} {
+        if {$row != $except && [dict exists $counts $ch,$net,$row]} {incr total [dict get $counts $ch,$net,$row]}
+    }
+    return $total
+}
 set routed {}
 foreach pin $pins {
-    lassign $pin net px py side kind
-    if {$kind eq "rhigh" && $side eq "down" && [dict exists $upper $net]} {
+    lassign $pin net px py side kind row
+    if {$kind eq "rhigh" && $side eq "down" && [pins_in [channel $row up] $net] > 0 && [pins_in $row $net $row] == 0} {
         set gx [expr {$px + $unit_pitch / 2}]
-        rect metal2 [expr {$px - 0.1}] [expr {$py - 0.15}] [expr {$gx + 0.1}] [expr {$py + 0.15}]
-        set pin [list $net $gx $py up jog]
+        lappend later [list metal2 [expr {$px - 0.1}] [expr {$py - 0.15}] [expr {$gx + 0.1}] [expr {$py + 0.15}] $row]
+        set pin [list $net $gx $py up jog $row]
     }
     lappend routed $pin
+}
+
+set spans {}
+foreach pin $routed {
+    lassign $pin net px py side kind row
+    dict lappend spans [channel $row $side],$net $px
+}
+
+# A net in several channels crosses each row between them on Metal4, in the
+# free gap of that row nearest its pins in the channel below, so no track runs
+# further than needed. VREF once crossed at the row's end and carried 0.4 pF
+# of track. HYST crosses beside its one upper pin, so its upper track is a stub.
+set stubbed {HYST}
+set reach {}
+dict for {key places} $spans {
+    lassign [split $key ,] ch net
+    dict lappend reach $net $ch
+}
+# A net with pins in channel 1 from both rows joins its upper row's pins on
+# Metal4, because Metal2 risers from the lower row rise beneath them.
+set from_rows {}
+foreach pin $routed {
+    lassign $pin net px py side kind row
+    if {[channel $row $side] == 1} {dict set from_rows $net $row 1}
+}
+set inter [lmap net [dict keys $from_rows] {expr {[dict size [dict get $from_rows $net]] > 1 ? $net : [continue]}}]
+set used {}
+foreach pin $routed {
+    lassign $pin net px py side kind row
+    if {$row == 1 && $side eq "down" && $net in $inter} {lappend used $px}
+}
+set crossings {}
+foreach net [lsort -command {apply {{a b} {
+    global reach
+    expr {[llength [dict get $reach $a]] - [llength [dict get $reach $b]]}
+}}} [dict keys $reach]] {
+    set chans [lsort -integer [dict get $reach $net]]
+    for {set ch [lindex $chans 0]} {$ch < [lindex $chans end]} {incr ch} {
+        set near [expr {$net in $stubbed ? $ch + 1 : $ch}]
+        set places [expr {[dict exists $spans $near,$net] ? [dict get $spans $near,$net] : [concat {*}[lmap c $chans {dict get $spans $c,$net}]]}]
+        set target [expr {[tcl::mathop::+ {*}$places] / [llength $places]}]
+        set free {}
+        foreach gap $gaps {
+            lassign $gap row gx
+            if {$row != $ch} continue
+            if {[llength [lmap x $used {expr {abs($x - $gx) < 1.0 ? 1 : [continue]}}]]} continue
+            lappend free [list $gx [expr {abs($gx - $target)}]]
+        }
+        if {![llength $free]} {error "no free gap for $net in row $ch"}
+        set best [lindex [lsort -real -index 1 $free] 0 0]
+        lappend used $best
+        lappend crossings [list $net $ch $best]
+        dict lappend spans $ch,$net $best
+        dict lappend spans [expr {$ch + 1}],$net $best
+    }
 }
 
 # ------------------------------------------------------------------------------
 # Channel tracks
 # ------------------------------------------------------------------------------
-set spans {}
-foreach pin $routed {
-    lassign $pin net px py side
-    dict lappend spans $side,$net $px
-}
-# A net with pins on both sides crosses the row on Metal4 in the free gap
-# nearest its lower pins, so neither of its tracks runs further than needed.
-# VREF once crossed at the row's end and carried 0.4 pF of track.
-set crossing {}
-set keys [lmap key [dict keys $spans down,*] {list $key [llength [dict get $spans $key]]}]
-foreach entry [lsort -integer -index 1 $keys] {
-    set net [string range [lindex $entry 0] 5 end]
-    if {![dict exists $spans up,$net]} continue
-    # A lowered net crosses beside its one upper pin, so its upper track is a stub
-    set places [dict get $spans [expr {$net in $lowered ? "up" : "down"}],$net]
-    set target [expr {[tcl::mathop::+ {*}$places] / [llength $places]}]
-    set best [lindex [lsort -real -index 1 [lmap gap $gaps {list $gap [expr {abs($gap - $target)}]}]] 0 0]
-    set gaps [lsearch -all -inline -not -exact $gaps $best]
-    dict set crossing $net $best
-    dict lappend spans up,$net $best
-    dict lappend spans down,$net $best
-}
-
-# Left-edge packing, one channel each side; VTAP takes the track nearest the row.
-# An upper track runs just above the tallest device under its own span, so
-# the comparator's risers stay short beside the 50 um ladder units.
+# Left-edge packing in each channel; VTAP takes the track nearest the lower row.
+# A track above a row runs just above the tallest device under its own span,
+# so the comparator's risers stay short.
 set track_pitch 0.5
-proc skyline {left right} {
+proc skyline {left right row} {
     global instances
-    set top 0.0
+    set top -1e9
     foreach instance $instances {
         lassign [lindex $instance 4] x1 - x2 y2
-        if {$x2 > $left - 1.0 && $x1 < $right + 1.0} {set top [expr {max($top, $y2)}]}
+        if {[lindex $instance 5] == $row && $x2 > $left - 1.0 && $x1 < $right + 1.0} {set top [expr {max($top, $y2)}]}
     }
+    if {$top < -1e8} {set top [lindex [rowspan $row] 1]}
     return [expr {ceil($top / 0.5) * 0.5 + 2.0}]
+}
+proc rowspan {row} {
+    global instances
+    set bottom 1e9; set top -1e9
+    foreach instance $instances {
+        if {[lindex $instance 5] != $row} continue
+        set bottom [expr {min($bottom, [lindex $instance 4 1])}]
+        set top [expr {max($top, [lindex $instance 4 3])}]
+    }
+    return [list $bottom $top]
 }
 proc overlaps {track left right} {
     lassign $track y x1 x2
     return [expr {$x1 < $right + 0.5 && $x2 > $left - 0.5}]
 }
-
-# The comparator's full-swing nets take the lowest upper tracks, so their
-# risers end before those of the bias and first-stage nets beside them.
-set swing {xcomp.o1 xcomp.p2 xcomp.o2 xcomp.n2 xcomp.x xcomp.readyb xcomp.g1 PGOOD}
-
-set tracks {}
-set shield {}
-foreach side {up down} {
-    set intervals {}
-    foreach key [dict keys $spans $side,*] {
+proc intervals {ch} {
+    global spans
+    set found {}
+    foreach key [dict keys $spans $ch,*] {
         set places [dict get $spans $key]
         set left [expr {[tcl::mathfunc::min {*}$places] - 0.15}]
         set right [expr {max([tcl::mathfunc::max {*}$places] + 0.15, $left + 0.8)}]
-        lappend intervals [list [string range $key [string length $side,] end] $left $right]
+        lappend found [list [string range $key [string length $ch,] end] $left $right]
     }
-    set first {}; set later {}
-    foreach interval [lsort -real -index 1 $intervals] {
-        set net [lindex $interval 0]
-        if {$net eq "VTAP"} {
-            set first [linsert $first 0 $interval]
-        } elseif {$net in $swing || ($side eq "down" && [string match xladder.*.u* $net])} {
-            # Lower ladder links lie nearest the row, above VSS, VSTORE and HYST
-            lappend first $interval
-        } else {
-            lappend later $interval
+    return [lsort -real -index 1 $found]
+}
+# Places each interval at the first free level from start by step. A start
+# of "skyline ROW" begins just above that row's devices under the interval.
+proc pack {group start step takenName} {
+    upvar $takenName taken
+    set placed {}
+    foreach interval $group {
+        lassign $interval net left right
+        set ty [expr {[llength $start] > 1 ? [lindex $start 0] : $start}]
+        if {$ty eq "skyline"} {set ty [skyline $left $right [lindex $start 1]]}
+        while {[llength [lsearch -all -inline -exact [lmap track $taken {
+            expr {[overlaps $track $left $right] ? [lindex $track 0] : "-"}
+        }] $ty]]} {
+            set ty [expr {$ty + $step}]
         }
+        lappend taken [list $ty $left $right]
+        lappend placed [list $net $ty $left $right]
     }
-    set taken {}
-    foreach group {first later} {
-        foreach interval [set $group] {
-            lassign $interval net left right
-            set ty [expr {$side eq "up" ? [skyline $left $right] : -2.0}]
-            set step [expr {$side eq "up" ? $track_pitch : -$track_pitch}]
-            # Quiet nets stay above the shield wherever they share its span
-            if {$side eq "up" && $shield ne "" && [overlaps $shield $left $right]} {set ty [expr {max($ty, [lindex $shield 0] + $track_pitch)}]}
-            while {[llength [lsearch -all -inline -exact [lmap track $taken {
-                expr {[overlaps $track $left $right] ? [lindex $track 0] : "-"}
-            }] $ty]]} {
-                set ty [expr {$ty + $step}]
-            }
-            lappend taken [list $ty $left $right]
-            dict set tracks $side,$net [list $ty $left $right]
-            rect metal3 $left [expr {$ty - 0.1}] $right [expr {$ty + 0.1}]
-        }
-
-        # A VSS track over the whole swing band shields the nets above it
-        if {$group eq "first" && $side eq "up"} {
-            set band [lmap net $swing {dict get $tracks up,$net}]
-            set sy [expr {[tcl::mathfunc::max {*}[lmap track $band {lindex $track 0}]] + $track_pitch}]
-            set sx1 [tcl::mathfunc::min {*}[lmap track $band {lindex $track 1}]]
-            set sx2 [tcl::mathfunc::max {*}[lmap track $band {lindex $track 2}]]
-            foreach track $taken {
-                if {[lindex $track 0] == $sy && [overlaps $track $sx1 $sx2]} {error "shield at $sy um meets a track"}
-            }
-            set shield [list $sy $sx1 $sx2]
-            lappend taken $shield
-            rect metal3 $sx1 [expr {$sy - 0.1}] $sx2 [expr {$sy + 0.1}]
-        }
-    }
+    return $placed
 }
 
+# The comparator's full-swing nets and HYST take the lowest tracks over the
+# lower row, so their risers end before those of the bias and first-stage nets
+# beside them. A VSS track over the whole band shields the nets above it.
+set swing {xcomp.o1 xcomp.p2 xcomp.o2 xcomp.n2 xcomp.x xcomp.readyb xcomp.g1 PGOOD HYST}
+set tracks {}
+
+# Channel 0, downwards from under the lower row
+set taken {}
+foreach entry [pack [intervals 0] -2.0 -$track_pitch taken] {
+    lassign $entry net ty left right
+    dict set tracks 0,$net [list $ty $left $right]
+}
+
+# Channel 1 from below: nets of the lower row, VTAP first, then the swing band,
+# the shield, and the rest above the shield wherever they share its span
+set below {}; set above {}
+foreach interval [intervals 1] {
+    set net [lindex $interval 0]
+    if {[pins_in 1 $net 1] > 0 || [llength [lsearch -all -inline -exact [lmap crossing $crossings {
+        expr {[lindex $crossing 0] eq $net && [lindex $crossing 1] == 0 ? 1 : "-"}
+    }] 1]]} {
+        lappend below $interval
+    } else {
+        lappend above $interval
+    }
+}
+set vtap  [lsearch -all -inline -index 0 -exact $below VTAP]
+set band  [lmap interval $below {expr {[lindex $interval 0] in $swing ? $interval : [continue]}}]
+set quiet [lmap interval $below {expr {[lindex $interval 0] ni $swing && [lindex $interval 0] ne "VTAP" ? $interval : [continue]}}]
+set taken {}
+set lowest [concat $vtap $band]
+foreach entry [pack $lowest {skyline 0} $track_pitch taken] {
+    lassign $entry net ty left right
+    dict set tracks 1,$net [list $ty $left $right]
+}
+set marks [lmap interval $band {dict get $tracks 1,[lindex $interval 0]}]
+set sy  [expr {[tcl::mathfunc::max {*}[lmap track $marks {lindex $track 0}]] + $track_pitch}]
+set sx1 [tcl::mathfunc::min {*}[lmap track $marks {lindex $track 1}]]
+set sx2 [tcl::mathfunc::max {*}[lmap track $marks {lindex $track 2}]]
+foreach track $taken {
+    if {[lindex $track 0] == $sy && [overlaps $track $sx1 $sx2]} {error "shield at $sy um meets a track"}
+}
+set shield [list $sy $sx1 $sx2]
+lappend taken $shield
+foreach interval $quiet {
+    lassign $interval net left right
+    set start [skyline $left $right 0]
+    if {[overlaps $shield $left $right]} {set start [expr {max($start, $sy + $track_pitch)}]}
+    lassign [lindex [pack [list $interval] $start $track_pitch taken] 0] net ty
+    dict set tracks 1,$net [list $ty $left $right]
+}
+set top_below [tcl::mathfunc::max {*}[lmap track $taken {lindex $track 0}]]
+
+# Channel 1 from above: nets of the upper row alone, in levels under it
+set levels {}
+set depth {}
+foreach entry [pack $above 0 1 levels] {
+    lassign $entry net level left right
+    dict set depth $net $level
+}
+set count [expr {[llength $levels] ? [tcl::mathfunc::max {*}[lmap level $levels {lindex $level 0}]] + 1 : 0}]
+
+# The upper row moves down until its lowest channel level clears the tracks
+# from below by a free track
+lassign [rowspan 1] upper_bottom upper_top
+set upper_floor [expr {$upper_bottom - $drawn_base}]
+set base [expr {$top_below + 2 * $track_pitch + ($count > 0 ? $count - 1 : 0) * $track_pitch + 1.25 - $upper_floor}]
+set base [expr {max($base, [lindex [rowspan 0] 1] + 4.0 - $upper_floor)}]
+set base [expr {ceil($base / 0.5) * 0.5}]
+set shift [expr {$drawn_base - $base}]
+foreach instance $instances {
+    if {[lindex $instance 5] != 1} continue
+    select clear
+    select cell [lindex $instance 0]
+    move s $shift
+}
+set instances [lmap instance $instances {
+    if {[lindex $instance 5] == 1} {
+        lassign [lindex $instance 4] x1 y1 x2 y2
+        lset instance 4 [list $x1 [expr {$y1 - $shift}] $x2 [expr {$y2 - $shift}]]
+    }
+    set instance
+}]
+set routed [lmap pin $routed {
+    if {[lindex $pin 5] == 1} {lset pin 2 [expr {[lindex $pin 2] - $shift}]}
+    set pin
+}]
+foreach shape $later {
+    lassign $shape layer x1 y1 x2 y2 row
+    if {$row == 1} {set y1 [expr {$y1 - $shift}]; set y2 [expr {$y2 - $shift}]}
+    rect $layer $x1 $y1 $x2 $y2
+}
+if {[dict exists $depth VTAP]} {error "VTAP packed from the upper row"}
+dict for {net level} $depth {
+    set key [lsearch -inline -index 0 -exact $above $net]
+    lassign $key - left right
+    dict set tracks 1,$net [list [expr {$base + $upper_floor - 1.25 - $level * $track_pitch}] $left $right]
+}
+
+# Channel 2, upwards from over the upper row
+set taken {}
+foreach entry [pack [intervals 2] {skyline 1} $track_pitch taken] {
+    lassign $entry net ty left right
+    dict set tracks 2,$net [list $ty $left $right]
+}
+
+dict for {key track} $tracks {
+    lassign $track ty left right
+    rect metal3 $left [expr {$ty - 0.1}] $right [expr {$ty + 0.1}]
+}
+rect metal3 $sx1 [expr {$sy - 0.1}] $sx2 [expr {$sy + 0.1}]
+
 # The shield joins every VSS riser that passes through it
-lassign $shield sy sx1 sx2
 set ties 0
 foreach pin $routed {
-    lassign $pin net px py side
-    if {$net ne "VSS" || $side ne "up" || $px < $sx1 + 0.1 || $px > $sx2 - 0.1} continue
-    if {$py < $sy - 0.2 && [lindex [dict get $tracks up,VSS] 0] > $sy + 0.2} {
+    lassign $pin net px py side kind row
+    if {$net ne "VSS" || $row != 0 || $side ne "up" || $px < $sx1 + 0.1 || $px > $sx2 - 0.1} continue
+    if {$py < $sy - 0.2 && [lindex [dict get $tracks 1,VSS] 0] > $sy + 0.2} {
         pad via2 $px $sy 0.2 0.2
         incr ties
     }
@@ -607,8 +758,19 @@ if {$ties == 0} {error "the shield over the swing band meets no VSS riser"}
 # Pins to tracks, crossings, labels
 # ------------------------------------------------------------------------------
 foreach pin $routed {
-    lassign $pin net px py side kind
-    lassign [dict get $tracks $side,$net] ty
+    lassign $pin net px py side kind row
+    lassign [dict get $tracks [channel $row $side],$net] ty
+    if {$row == 1 && $side eq "down" && $net in $inter} {
+        if {$kind eq "ring"} {via1_pad $px [expr {$py - 0.025}] 0.31 0.21}
+        set sy2 [expr {$py - 0.6}]
+        rect metal2 [expr {$px - 0.1}] [expr {$py - 0.8}] [expr {$px + 0.1}] $py
+        rect metal3 [expr {$px - 0.1}] [expr {$py - 0.9}] [expr {$px + 0.1}] [expr {$py - 0.1}]
+        pad via2 $px $sy2 0.2 0.2
+        pad via3 $px $sy2 0.2 0.2
+        rect metal4 [expr {$px - 0.1}] [expr {$ty - 0.15}] [expr {$px + 0.1}] [expr {$sy2 + 0.15}]
+        pad via3 $px $ty 0.2 0.2
+        continue
+    }
     # Gate and body pads lie across their narrow contact rows, and the body
     # pad bulges out of the ring, to keep M1.b from the gate contacts.
     switch -- $kind {
@@ -621,15 +783,18 @@ foreach pin $routed {
     rect metal2 [expr {$px - 0.1}] $py [expr {$px + 0.1}] [expr {$ty + ($ty > $py ? 0.15 : -0.15)}]
     pad via2 $px $ty 0.2 0.2
 }
-dict for {net cx} $crossing {
-    set top [lindex [dict get $tracks up,$net] 0]
-    set bottom [lindex [dict get $tracks down,$net] 0]
+foreach crossing $crossings {
+    lassign $crossing net ch cx
+    set bottom [lindex [dict get $tracks $ch,$net] 0]
+    set top [lindex [dict get $tracks [expr {$ch + 1}],$net] 0]
     rect metal4 [expr {$cx - 0.1}] [expr {$bottom - 0.15}] [expr {$cx + 0.1}] [expr {$top + 0.15}]
     pad via3 $cx $top 0.2 0.2
     pad via3 $cx $bottom 0.2 0.2
 }
 foreach port [dict get $subckts core ports] {
-    lassign [dict get $tracks up,$port] ty left
+    set key [lsearch -inline [lmap ch {1 2 0} {expr {[dict exists $tracks $ch,$port] ? "$ch,$port" : [continue]}}] *]
+    if {$key eq ""} {error "port $port has no track"}
+    lassign [dict get $tracks $key] ty left
     box values [expr {$left + 0.05}] [expr {$ty - 0.1}] [expr {$left + 0.15}] [expr {$ty + 0.1}]
     label $port c metal3
 }

@@ -31,7 +31,8 @@ def main(source, target):
         view.set_layer_properties(layer, properties)
         layer.next()
     view.zoom_fit()
-    view.save_image(target, 1600, 220)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    view.save_image(target, 1600, max(200, round(1600 * box.height() / box.width()) + 40))
     print(f"picture: wrote {target}")
 
 
