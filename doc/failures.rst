@@ -414,3 +414,67 @@ Cause
 
 Fix
    The bench tightens the truncation tolerance (trtol=1), as hyst does.
+
+3.8 PGOOD chattered at the threshold on the tester's ramp
+---------------------------------------------------------
+
+Symptom
+   On the extracted core, the trim search at tt saw PGOOD rise and fall five
+   times between 1.0986 and 1.1000 V on the 0.5 mV/us ramp of its last
+   probe. The schematic rose once. The chatter testbench at tt gave 5 edges
+   at code 16 and 3 at code 31. The trim search at tt took 38 s of CPU.
+
+Cause
+   HYST's upper track ran beside the ladder's tracks over the whole resistor
+   row, and its riser rose beside those of n5 and n6 at the hysteresis
+   switch. This gave 35 fF from HYST to n6, 22 fF to n8 and 10 fF to n5,
+   all megohm nodes. When PGOOD rose, the falling HYST pulled VTAP down
+   before the switch had closed, so the comparator decided again. With
+   these capacitors taken out of the extracted netlist the chatter
+   testbench gave one edge. Taking out the 20 fF from the comparator's
+   full-swing nets onto nbias, nbc, IBIAS and the first stage instead
+   changed nothing.
+
+Fix
+   The comparator's full-swing nets and HYST take the lowest tracks over
+   the comparator, under a VSS shield, and HYST rises to the switch only
+   beside it. The bias mirror is placed beside the reference, and the
+   ladder now lies in a row of its own above the comparator, so no
+   full-swing track runs beside a ladder track. HYST couples 0.92 fF to n6
+   and 0.89 fF to n5, and no full-swing net couples more than 0.53 fF (o1
+   to d2) onto nbias, nbc, IBIAS or the first stage. The chatter
+   testbench gives one edge at both codes at tt, ss_cold and ff_hot
+   (signoff run signoff/core.toml), and the trim search at tt takes 26 s.
+
+3.9 Layout built from a stale GDS
+---------------------------------
+
+Symptom
+   After an edit that broke layout/core.tcl, make layout passed and the
+   checks ran on the previous drawing.
+
+Cause
+   Magic reports a script error but exits with status 0, and finish.py
+   read the GDS that the last good run had left.
+
+Fix
+   The script deletes its GDS before drawing, so a failed run leaves none
+   and finish.py stops make.
+
+3.10 Risers of both rows met between them
+-----------------------------------------
+
+Symptom
+   Once the ladder was drawn as a row above the comparator, LVS joined VTAP
+   to VREF, and DRC found one M2.b and one V2.b error on the VSS track
+   between the rows.
+
+Cause
+   The channel between the rows holds Metal2 risers from both rows. A
+   riser that comes down from a ladder unit to a low track, such as VTAP's,
+   met a riser of the lower row that rose past it at the same place.
+
+Fix
+   A net with pins in that channel from both rows joins its upper-row pins
+   on Metal4, and no Metal4 crossing of a row is placed within 1 um of such
+   a pin. Nets of the upper row alone take the tracks nearest that row.
