@@ -142,3 +142,115 @@ against the design as built, and the ones that held are entered below.
        extracted as one cell.
      - Drawn core, DRC, LVS and extraction are not built yet and stand in
        the pending list.
+
+3 Cases of the review of the first circuit
+==========================================
+
+The first whole circuit was reviewed from its netlists, testbenches,
+sign-off configuration and waveforms. The table gives each case with its
+severity, the fix in the design and the testbench or run that covers it.
+The figures quoted are from the schematic unless the row says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - C1
+     - Nothing limited VSTORE with the carrier on. At -10 dBm the rectifier
+       delivers 35 uA into 1.50 V at tt, more than the 100 kohm load and the
+       bias draw, so the store charged past the range.
+     - Serious
+     - circuits/limit.sp, an hv shunt limiter in the macro. An lv pair
+       compares the ladder tap LTAP with VREF on the reference's own bias
+       sink ILIM, so its knee near 1.44 V follows the trim. READY holds it
+       off during start-up.
+     - limit (limiter_current, at most 15.0 uA net into a rail held at
+       1.50 V at -10 and 0 dBm; limiter_leakage, at most 20 nA at 1.20 V),
+       iq (quiescent_current), limitstep (a 50 nF store at 0 dBm, outside
+       the sign-off rows)
+   * - C2
+     - No testbench reported the voltage across the lv devices.
+     - Serious
+     - A rating testbench reads every sg13_lv device from the netlist that
+       the run simulates and records the worst terminal pair over the
+       start-up at 1.50 V, a triangle of VSTORE to 1.50 V and the rectifier
+       at 0 dBm on a rail held at 1.50 V. No device exceeded 1.32 V, so no
+       device was changed. The start-up case of the pending list was not
+       reproduced (xm_p2 reaches 1.16 V at most, ff_hot).
+     - rating (lv_rating, at most 1.32 V), tests/test_rating.tcl
+   * - C3
+     - The locked stability row could not fail, because refstep moves VREF
+       by 0.4%.
+     - Serious
+     - The loop testbench breaks the reference's loop at node A by double
+       injection and applies a current kick into VREF. The loop gain stays
+       below 1 at every frequency (peak about 0.36), so there is no
+       crossover and no phase margin to read. The gain margin, the kick's
+       overshoot and its settling are rows in its place.
+     - loop (reference_loop_gain, at least 6 dB; reference_kick_overshoot,
+       at most 20%; reference_kick_settling, at most 10 us), the locked
+       stability row unchanged
+   * - C4
+     - pgood_steady could not fail in its window, because a PGOOD edge
+       comes only after the detector's latency.
+     - Serious
+     - The ripple run prints the smallest VTAP - VREF over the window and
+       counts the first stage's decisions (o1 crossing its load diode's
+       node e1). The comparator's 3-sigma input offset is 6.2 mV (offset
+       testbench, 40 mismatch samples at each corner, make offset), and
+       the margin row holds three times that. The detector latency was cut
+       from 3.3 to 1.5 us at tt.
+     - ripple (comparator_margin, at least 18.5 mV; stage_edges printed),
+       hyst (latency16_us, latency31_us)
+   * - C5
+     - function_typ read the detector's latency as well as its threshold,
+       and hyst timed its latency from a threshold read on another ramp.
+     - Serious
+     - powerup uses a 50 nF store, holds it 50 mV low until the reference
+       has settled and starts the carrier 3 mV below the tester's
+       threshold, so VSTORE climbs near 0.7 mV/us. hyst times the latency
+       from VTAP crossing VREF at codes 16 and 31.
+     - powerup (function_typ, function), hyst
+   * - C6
+     - An open TRIM pin was never simulated. A fuse bank that leaks into
+       the pins before the keepers hold makes the code read high.
+     - Serious
+     - rampup's code-0 run leaves all five pins open. The ladder clears the
+       pins until READY with a pull-down on each, which the keepers then
+       hold. A leaking bank (1 Gohm from each pin to VSTORE) is run at
+       ff_hot.
+     - rampup (pgood_low_rising, pgood_low_slow_charge, worse of the
+       trimmed and the open run), rampleak (pgood_low_leaky_fuse, ff_hot)
+   * - C7
+     - The load switch conducted while VSTORE rose fast into a light CMOS
+       load, because the pass gate lagged VSTORE.
+     - Serious
+     - A 0.5 pF MIM from the pass gate to VSTORE makes the gate follow
+       VSTORE from 0 V.
+     - lswramp (pgood_low_light_load, 5 pF and no resistor on VLOAD, 1 and
+       20 us ramps), lsw (switch_drop, switch_leakage)
+   * - C8
+     - Whole-macro and detector transients stalled at the comparator's
+       edges, and the decks avoided it with 0.1 us steps and a tightened
+       truncation tolerance.
+     - Minor
+     - The cause was searched one change at a time and not isolated (see
+       the attempts on time-step stalls): plain resistors in place of rhigh
+       removed it in one deck, but a deck with no rhigh stalled too. The
+       tightened tolerance stays, and the tester's steps went from 0.1 to
+       0.5 us.
+     - Pending (step_stall), every detector testbench
+   * - C9
+     - The tester cleared PGOOD at 0.80 V, which is not below code 31's
+       falling threshold at ff_hot.
+     - Minor
+     - No single level serves every corner, because the comparator stops
+       deciding near 0.78 V at ss, 27 C. The tester lowers VSTORE to
+       0.80 V and, if PGOOD still reads high, to 0.76 V, above the
+       detector's floor at every corner, and fails when PGOOD stays high.
+     - trim, and every testbench that trims first
