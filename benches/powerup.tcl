@@ -6,13 +6,13 @@ lappend auto_path [file join [pwd] tcl]
 package require poprail
 
 namespace eval ::poprail::powerup {
-    variable below   0.003     ;# V, start below the found threshold
+    variable below   0.002     ;# V, start below the found threshold
     variable store   50e-9     ;# F, bench store
     variable hold    0.05      ;# V, precharge level below the start
     variable settle  100e-6    ;# s, end of the hold below the start
     variable charge  120e-6    ;# s, bench precharge with the carrier off
-    variable chunk   1e-6      ;# s, carrier run between checks
-    variable count   40        ;# checks at most
+    variable chunk   0.5e-6    ;# s, carrier run between checks
+    variable count   60        ;# checks at most
     variable settled 0.020     ;# V, largest VSTORE - VLOAD once the switch is closed
 }
 
