@@ -19,32 +19,38 @@ set ramp 10e-6     ;# s, power-up ramp of VSTORE
 # reference run through those gates. The diode xm_a stays on the driving side.
 # A zero-volt source in series and a current into the cut (Middlebrook's
 # double injection) keep the operating point and the loading on both sides.
+# The nets are found in the netlist that the run simulates, the schematic or
+# the flat extracted core.
 proc loop_gain {} {
     set folder [::poprail::bench::folder]
-    lassign [::poprail::netlist::cut [::poprail::bench::slurp [::poprail::bench::setting netlist]] vref a] \
-        cells moved
+    set text [::poprail::bench::slurp [::poprail::bench::setting netlist]]
+    set parsed [::poprail::netlist::parse $text]
+    lassign [::poprail::netlist::locate $parsed core xvref a] subckt node where
+    lassign [::poprail::netlist::locate $parsed core xvref t] - - delay
+    lassign [::poprail::netlist::cut $text $subckt $node] cells gates capacitors
+    set cut xcore.$where
     set vdd [::poprail::bench::setting vdd]
-    set body [string map [list @VDD@ $vdd @TRIM@ [::poprail::bench::trim_lines 16 vstore]] {
+    set body [string map [list @VDD@ $vdd @TRIM@ [::poprail::bench::trim_lines 16 vstore] \
+        @A@ $cut @T@ xcore.$delay] {
 .param av=1 ai=0
 vstore   vstore 0 @VDD@
 xcore    vstore 0 pgood ready vref ltap ilim trim4 trim3 trim2 trim1 trim0 core
 xlsw     vstore 0 vload pgood ready lsw
 @TRIM@
-vz       xcore.xvref.a_loop xcore.xvref.a dc 0 ac {av}
-iz       0 xcore.xvref.a_loop dc 0 ac {ai}
+vz       @A@_loop @A@ dc 0 ac {av}
+iz       0 @A@_loop dc 0 ac {ai}
 
 * The READY delay node has a second, spurious DC solution low, which the
 * operating point finds. It is led to its settled level through 100 Mohm, and
 * the bench stops when this draws more than 1 nA.
 vhold    hold 0 @VDD@
-rhold    hold xcore.xvref.t 100meg
+rhold    hold @T@ 100meg
 }]
     set path [file join $folder loop.sp]
     set channel [open $path w]
     puts $channel "* loop gain of the reference"
     puts $channel [::poprail::bench::slurp [::poprail::bench::setting header]]
     puts $channel $cells
-    puts $channel ".include [file normalize circuits/core.sp]"
     puts $channel $body
     puts $channel ".end"
     close $channel
@@ -60,7 +66,7 @@ rhold    hold xcore.xvref.t 100meg
     }
 
     ::poprail::spice::send $session "ac dec 20 1 1g"
-    ::poprail::spice::send $session "let tv = -v(xcore.xvref.a) / v(xcore.xvref.a_loop)"
+    ::poprail::spice::send $session "let tv = -v($cut) / v(${cut}_loop)"
     ::poprail::spice::send $session "alterparam av=0"
     ::poprail::spice::send $session "alterparam ai=1"
     ::poprail::spice::send $session "reset"
@@ -75,7 +81,7 @@ rhold    hold xcore.xvref.t 100meg
     ::poprail::spice::stop $session
 
     set data [::poprail::wave::read $file]
-    puts "loop cut at $moved gates on node A"
+    puts "loop cut at $gates gates and $capacitors capacitors on node A ($cut)"
     return [::poprail::loop::margins [::poprail::wave::column $data frequency] \
         [::poprail::wave::column $data gain_re] [::poprail::wave::column $data gain_im]]
 }
@@ -96,7 +102,7 @@ xlsw     vstore 0 vload pgood ready lsw
 @TRIM@
 ikick    0 vref pwl(0 0 150u 0 150.1u @KICK@ 152u @KICK@ 152.1u 0 250u 0 250.1u -@KICK@ 252u -@KICK@ 252.1u 0)
 }]
-    set session [::poprail::bench::session kick "kick into the reference loop" {circuits/core.sp} $body]
+    set session [::poprail::bench::session kick "kick into the reference loop" {} $body]
     set data [::poprail::spice::transient $session 20n 350u 0.1u {v(vref) v(ready) v(vstore)} \
         [file join [::poprail::bench::folder] kick.txt] uic]
     ::poprail::spice::stop $session

@@ -148,15 +148,15 @@ test over-order {devices over the limit, largest first, in both orders} -body {
 # ------------------------------------------------------------------------------
 
 test cut-known {gates on node A move to the cut, the diode and other cells stay} -body {
-    lassign [::poprail::netlist::cut [case loop_cut.sp] vref a] text moved
-    set gates {}
+    lassign [::poprail::netlist::cut [case loop_cut.sp] vref a] text gates capacitors
+    set moved {}
     foreach line [split $text \n] {
         if {[regexp {^xm_(\S+)\s+\S+\s+(\S+)} $line -> name gate]} {
-            lappend gates $name $gate
+            lappend moved $name $gate
         }
     }
-    list $moved $gates
-} -result {2 {p b a a b a_loop f a_loop o a}}
+    list $gates $capacitors $moved
+} -result {2 1 {p b a a b a_loop f a_loop o a}}
 
 test cut-continuation {a continued device line comes back whole} -body {
     lassign [::poprail::netlist::cut [case loop_cut.sp] vref a] text
@@ -170,5 +170,39 @@ test cut-no-subckt {a netlist without the subcircuit fails} -body {
 test cut-no-gate {a node that drives no gate fails} -body {
     ::poprail::netlist::cut [case loop_cut.sp] vref x
 } -returnCodes error -match glob -result {no gate of subcircuit 'vref' sits on node 'x'}
+
+# The extracted diode has drain and source swapped, and wiring capacitors
+# join node A to ground and to B.
+test cut-flat {gates and capacitors on the extracted net move, the swapped diode stays} -body {
+    lassign [::poprail::netlist::cut [case loop_cut_flat.sp] core xvref_a] text gates capacitors
+    set moved {}
+    foreach line [split $text \n] {
+        if {[regexp {^(x\d+|cw\d+)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> name first second third]} {
+            lappend moved $name [expr {[string match c* $name] ? "$first $second" : $second}]
+        }
+    }
+    list $gates $capacitors $moved
+} -result {2 3 {x0 xvref_a x1 xvref_b x2 xvref_a_loop x3 xvref_a_loop x4 vss x5 vss cw0 {vss xvref_a_loop} cw1 {xvref_a_loop xvref_b} cw2 {vref xvref_b}}}
+
+test cut-flat-garbled {a capacitor line without its nodes fails} -body {
+    ::poprail::netlist::cut ".subckt core a b\nx1 b a b b sg13_lv_nmos w=1u l=1u\ncw1 a\n.ends" core a
+} -returnCodes error -match glob -result {line 3: capacitor 'cw1' needs two nodes and a value}
+
+test locate-schematic {a net of the schematic lies inside its own subcircuit} -body {
+    ::poprail::netlist::locate [::poprail::netlist::parse \
+        ".subckt core v g\nxvref v g vref\n.ends\n.subckt vref v g\nxm_a a a g g sg13_hv_nmos\n.ends"] core xvref a
+} -result {vref a xvref.a}
+
+test locate-flat {a net of the flat extracted cell carries the instance's name} -body {
+    ::poprail::netlist::locate [::poprail::netlist::parse [case loop_cut_flat.sp]] core xvref a
+} -result {core xvref_a xvref_a}
+
+test locate-missing {a cell with neither the instance nor its net fails} -body {
+    ::poprail::netlist::locate [::poprail::netlist::parse [case loop_cut_flat.sp]] core xcomp o1
+} -returnCodes error -result {subcircuit 'core' holds neither an instance 'xcomp' nor a net 'xcomp_o1'}
+
+test locate-undefined {an instance of a subcircuit that is not defined fails} -body {
+    ::poprail::netlist::locate [::poprail::netlist::parse ".subckt core v g\nxvref v g vref\n.ends"] core xvref a
+} -returnCodes error -result {instance 'xvref' of 'core' calls 'vref', which the netlist does not define}
 
 cleanupTests

@@ -241,17 +241,50 @@ proc ::poprail::netlist::outer {node keep prefix map} {
 # Loop cut
 # ------------------------------------------------------------------------------
 
+# Where net 'node' of instance 'instance' inside cell 'cell' lives: the
+# subcircuit that holds it, its name there and its path from the cell. The
+# schematic keeps the instance's own subcircuit (vref, a, xvref.a), while a
+# flat extracted cell names it after the instance (core, xvref_a, xvref_a).
+proc ::poprail::netlist::locate {parsed cell instance node} {
+    set cell     [string tolower $cell]
+    set instance [string tolower $instance]
+    set node     [string tolower $node]
+    set subckts  [dict get $parsed subckts]
+    if {![dict exists $subckts $cell]} {
+        error "the netlist defines no subcircuit '$cell'"
+    }
+    set flat ${instance}_$node
+    foreach record [dict get $subckts $cell instances] {
+        if {[dict get $record name] eq $instance} {
+            set model [dict get $record model]
+            if {![dict exists $subckts $model]} {
+                error "instance '$instance' of '$cell' calls '$model', which the netlist does not define"
+            }
+            return [list $model $node $instance.$node]
+        }
+        if {$flat in [dict get $record nodes]} {
+            return [list $cell $flat $flat]
+        }
+    }
+    error "subcircuit '$cell' holds neither an instance '$instance' nor a net '$flat'"
+}
+
 # The netlist with the gates on 'node' inside subcircuit 'subckt' moved to
-# node_loop, except the gate of a device whose drain is 'node' (a diode), so
-# that a testbench can drive the cut gates through its own injection. Returns
-# the logical lines of the whole netlist and the number of gates moved.
+# node_loop, so that a testbench can drive the cut gates through its own
+# injection. A device with its drain or source on 'node' (a diode, either
+# way round as extraction writes it) stays. Every capacitor on 'node' moves
+# with the gates, because a wiring capacitance from 'node' to another net of
+# the loop would close a path around the cut. Returns the logical lines of
+# the whole netlist, the number of gates moved and the number of capacitors
+# moved.
 proc ::poprail::netlist::cut {text subckt node} {
     set subckt [string tolower $subckt]
     set node   [string tolower $node]
     set result {}
     set inside 0
     set found 0
-    set moved 0
+    set gates 0
+    set capacitors 0
     foreach entry [lines $text] {
         lassign $entry number line
         set words [words $line]
@@ -261,13 +294,29 @@ proc ::poprail::netlist::cut {text subckt node} {
             set found 1
         } elseif {$keyword eq ".ends"} {
             set inside 0
+        } elseif {$inside && [string index $keyword 0] eq "c"} {
+            if {[llength $words] < 4} {
+                error "line $number: capacitor '$keyword' needs two nodes and a value"
+            }
+            set index [lsearch -exact [lrange $words 1 2] $node]
+            if {$index >= 0} {
+                set line [join [lreplace $words $index+1 $index+1 ${node}_loop]]
+                incr capacitors
+            }
         } elseif {$inside && [regexp {^[xm]} $keyword]} {
             set record [element $number $line]
             set nodes [dict get $record nodes]
-            if {[regexp {^sg13_(lv|hv)_[np]mos$} [dict get $record model]] && [llength $nodes] == 4
-                    && [lindex $nodes 1] eq $node && [lindex $nodes 0] ne $node} {
+            set model [dict get $record model]
+            if {[regexp {^sg13_(lv|hv)_[np]mos$} $model] && [llength $nodes] == 4
+                    && [lindex $nodes 1] eq $node && [lindex $nodes 0] ne $node && [lindex $nodes 2] ne $node} {
                 set line [join [lreplace $words 2 2 ${node}_loop]]
-                incr moved
+                incr gates
+            } elseif {[regexp {^cap_} $model] && [llength $nodes] == 2} {
+                set index [lsearch -exact $nodes $node]
+                if {$index >= 0} {
+                    set line [join [lreplace $words $index+1 $index+1 ${node}_loop]]
+                    incr capacitors
+                }
             }
         }
         lappend result $line
@@ -275,8 +324,8 @@ proc ::poprail::netlist::cut {text subckt node} {
     if {!$found} {
         error "the netlist defines no subcircuit '$subckt'"
     }
-    if {$moved == 0} {
+    if {$gates == 0} {
         error "no gate of subcircuit '$subckt' sits on node '$node'"
     }
-    return [list [join $result \n] $moved]
+    return [list [join $result \n] $gates $capacitors]
 }
