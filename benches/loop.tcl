@@ -14,6 +14,20 @@ set ramp 10e-6     ;# s, power-up ramp of VSTORE
 # Loop gain
 # ------------------------------------------------------------------------------
 
+# A deck of the cut netlist in the run folder.
+proc loop_deck {name cells body nodesets} {
+    set path [file join [::poprail::bench::folder] $name.sp]
+    set channel [open $path w]
+    puts $channel "* loop gain of the reference"
+    puts $channel [::poprail::bench::slurp [::poprail::bench::setting header]]
+    puts $channel $cells
+    puts $channel $body
+    puts $channel $nodesets
+    puts $channel ".end"
+    close $channel
+    return $path
+}
+
 # Node A is cut at the gates that it drives (the multiplier's xm_b, the
 # follower, its sink and the mirrors), and both feedback paths of the
 # reference run through those gates. The diode xm_a stays on the driving side.
@@ -33,7 +47,7 @@ proc loop_gain {} {
     set body [string map [list @VDD@ $vdd @TRIM@ [::poprail::bench::trim_lines 16 vstore] \
         @A@ $cut @T@ xcore.$delay] {
 .param av=1 ai=0
-vstore   vstore 0 @VDD@
+vstore   vstore 0 dc @VDD@ pwl(0 0 10u @VDD@)
 xcore    vstore 0 pgood ready vref ltap ilim trim4 trim3 trim2 trim1 trim0 core
 xlsw     vstore 0 vload pgood ready lsw
 @TRIM@
@@ -46,16 +60,20 @@ iz       0 @A@_loop dc 0 ac {ai}
 vhold    hold 0 @VDD@
 rhold    hold @T@ 100meg
 }]
-    set path [file join $folder loop.sp]
-    set channel [open $path w]
-    puts $channel "* loop gain of the reference"
-    puts $channel [::poprail::bench::slurp [::poprail::bench::setting header]]
-    puts $channel $cells
-    puts $channel $body
-    puts $channel ".end"
-    close $channel
-    set session [::poprail::spice::start $path [file join $folder loop.log]]
 
+    # The extracted core's operating point does not converge from zero at
+    # ff_hot, so it starts from the end of a power-up of the same deck.
+    set session [::poprail::spice::start [loop_deck settle $cells $body {}] [file join $folder settle.log]]
+    set raw [file join $folder settle.raw]
+    file delete $raw
+    ::poprail::spice::send $session "option interp"
+    ::poprail::spice::send $session "tran 50u 150u 0 0.1u uic"
+    ::poprail::spice::send $session "set filetype=ascii"
+    ::poprail::spice::send $session "write $raw"
+    ::poprail::spice::stop $session
+
+    set session [::poprail::spice::start [loop_deck loop $cells $body [::poprail::loop::nodesets $raw]] \
+        [file join $folder loop.log]]
     ::poprail::spice::send $session "op"
     set text [::poprail::spice::send $session "print vhold#branch v(ready) v(vstore)"]
     if {![regexp {vhold#branch\s*=\s*(\S+)} $text -> hold] || ![regexp {v\(ready\)\s*=\s*(\S+)} $text -> ready]} {

@@ -105,3 +105,65 @@ proc ::poprail::loop::kick {times values final start stop until {band 0.01}} {
         overshoot_pct [expr {100.0 * $overshoot / abs($excursion)}] \
         settle $settle]
 }
+
+# ------------------------------------------------------------------------------
+# Operating point from a settled transient
+# ------------------------------------------------------------------------------
+
+# .nodeset lines for every node voltage at the last point of an ASCII raw file
+# that ngspice's write has made. Nodes inside the kit's device models (names
+# with '#') are left to the solver.
+proc ::poprail::loop::nodesets {path} {
+    if {![file readable $path]} {
+        error "no raw file $path"
+    }
+    set channel [open $path r]
+    set lines [split [string map {\r {}} [read $channel]] \n]
+    close $channel
+
+    set variables {}
+    set points {}
+    foreach line $lines {
+        if {[regexp {^No\. Variables:\s*(\d+)\s*$} $line -> variables]} {
+            continue
+        }
+        if {[regexp {^No\. Points:\s*(\d+)\s*$} $line -> points]} {
+            continue
+        }
+    }
+    set start [lsearch -exact $lines Variables:]
+    set values [lsearch -exact $lines Values:]
+    if {$variables eq {} || $points eq {} || $start < 0 || $values < 0 || $variables < 2 || $points < 1} {
+        error "raw file $path is not an ASCII raw file with variables and points"
+    }
+    if {$values - $start - 1 != $variables} {
+        error "raw file $path lists [expr {$values - $start - 1}] variables, not $variables"
+    }
+    set names {}
+    foreach line [lrange $lines $start+1 $values-1] {
+        lassign [split [string trim $line] \t] index name kind
+        if {$index != [llength $names] / 2 || $name eq {}} {
+            error "raw file $path: variable line '$line' is out of order"
+        }
+        lappend names $name $kind
+    }
+
+    set fields [regexp -all -inline {\S+} [join [lrange $lines $values+1 end] " "]]
+    if {[llength $fields] != $points * ($variables + 1)} {
+        error "raw file $path holds [llength $fields] values, not $points points of $variables"
+    }
+    set last [lrange $fields end-[expr {$variables - 1}] end]
+    set result {}
+    foreach {name kind} $names value $last {
+        if {![string is double -strict $value]} {
+            error "raw file $path: '$value' is not a number"
+        }
+        if {$kind eq "voltage" && [string first # $name] < 0 && [regexp {^v\(.+\)$} $name]} {
+            lappend result ".nodeset $name=$value"
+        }
+    }
+    if {$result eq {}} {
+        error "raw file $path holds no node voltage"
+    }
+    return [join $result \n]
+}
