@@ -11,7 +11,7 @@ namespace eval ::poprail::rampup {
     variable high   1.07     ;# V
     variable chunk  20e-6    ;# s, hold between checks at 1.20 V
     variable count  20       ;# checks at most
-    variable leak   1e9      ;# ohm, a leaking fuse-bank output, 1.2 nA at 1.20 V
+    variable leak   100e6    ;# ohm, a leaking fuse-bank output, 12 nA at 1.20 V
 }
 
 # TRIM pins as the fuse bank leaves them: driven to a code through 100 kohm
