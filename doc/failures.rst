@@ -220,7 +220,7 @@ Fix
    70 C is read from one slow ramp 30 mV either side of the 27 C figure.
 
 2 Faults met in the rating and loop benches
-====================================
+===========================================
 
 Each fault below was met while the rating and loop benches of the reference
 were built, on the schematic.
@@ -284,7 +284,106 @@ Cause
 Fix
    xm_sn stays at 1/1 um. The settling attempt is recorded with its
    figures in its own document.
-=======
+
+2.5 Loop bench without its subcircuit
+-------------------------------------
+
+Symptom
+   On the drawn core the loop bench stopped with "the netlist defines no
+   subcircuit 'vref'".
+
+Cause
+   The core is extracted flat, so node A is the net xvref_a of subcircuit
+   core, and the devices are renumbered with drain and source in either
+   order.
+
+Fix
+   The bench finds node A by its net in the netlist that the run
+   simulates, and a device with its drain or its source on A stays on the
+   driving side as the diode. Every capacitor on A moves to the cut with
+   the gates, because the 51 fF of wiring from A to B would otherwise close
+   a loop around the cut. At tt the peak loop gain is 0.3566 either way.
+
+2.6 Loop operating point at ff_hot
+----------------------------------
+
+Symptom
+   On the extracted core at ff_hot, gmin and source stepping failed and
+   ngspice fell back to a transient operating point, which the bench
+   refuses. A shunt of 1e15 ohm at every node helped on one layout and not
+   on the next.
+
+Cause
+   Not found. The singular-matrix notes named ladder nodes.
+
+Fix
+   The bench powers the same deck up for 150 us and starts the operating
+   point from the node voltages at its end (.nodeset), from which it
+   converges at once. The hold current is then 0.32 nA, against 1.7 nA in
+   the transient operating point.
+
+2.7 READY at 0.43 V on a slow ramp
+----------------------------------
+
+Symptom
+   On a 10 ms ramp of VSTORE at ff_hot (rampleak bench, schematic core)
+   READY rose at 0.43 V with VREF 11 % low. With every TRIM pin leaking
+   through 100 Mohm to VSTORE the code read 31 and PGOOD rose at 0.92 V.
+
+Cause
+   READY needed only the reference's current and the delay. At ff_hot the
+   reference runs from about 0.4 V, where a TRIM keeper (hv NMOS 0.3/10 um,
+   gate at VSTORE) sinks less than the leakage when the pins are released.
+
+Fix
+   A supply sense holds T clear until two keeper-sized hv NMOS in series,
+   gates at VSTORE, sink more than a copy of the reference's current. READY
+   cuts the sense's pull-up, so the tester's clears at 0.80 and 0.76 V do
+   not restart the delay. The first pull-ups on B (2/4 um and 1/4 um)
+   kicked VREF down by 0.19 % at READY at ff_hot, because their channel
+   charge moved as their drains swung. At 0.5/1 um and 0.3/1 um the kick is
+   0.05 %, as before.
+
+2.8 PGOOD high at 1.10 V on the drawn core
+------------------------------------------
+
+Symptom
+   VSTORE raised from 0 to 1.10 V in 10 us at code 16, 8 mV under the
+   rising threshold, left PGOOD high on the extracted core at tt. The
+   refstart bench on the extracted core gave 65.0 us at ff_hot against the
+   startup row's 50 us, the moment at which READY rose.
+
+Cause
+   VREF was within 0.01 % of its final value at READY. The READY track
+   runs along the ladder (18.5 fF to xladder_n2 and about 10 fF to ladder
+   units), and its 0.5 us edge lifted VTAP by 6.8 mV, while VTAP stood
+   2.2 mV under VREF, at the moment READY released PGOOD. PGOOD rose, HYST
+   moved the ladder to the falling threshold, and PGOOD stayed high. With
+   READY's couplings to the ladder taken out of the extracted netlist,
+   PGOOD stayed low.
+
+Fix
+   READY's pull-up is a copy of the reference's current (about 11 nA), so
+   READY rises over 29 us (10 to 90 %) in the drawn core and lifts VTAP by
+   less than 0.1 mV. PGOOD stays low in that run at tt and ss_cold. At
+   ff_hot the untrimmed threshold at code 16 lies under 1.10 V. refstart
+   gives 18.4 us at ff_hot.
+
+2.9 Quiescent current run stalled in the rectifier
+--------------------------------------------------
+
+Symptom
+   With the new READY on one intermediate layout, iq at tt stopped with
+   "timestep too small" in the rectifier's isolated-well diode at 12.2 us.
+
+Cause
+   A time-step accident in the known substrate-diode stall. The circuit's
+   current was unchanged (0.342 uA) in the same deck with trtol=1, or with
+   the largest step at 0.2 us.
+
+Fix
+   None in the circuit. The deck passes on the final layout (0.342 uA).
+
 3 Faults met in the drawn core
 ==============================
 

@@ -1,6 +1,6 @@
-=============================
-Reference settling, attempt 1
-=============================
+==================
+Reference settling
+==================
 
 1 Design
 ========
@@ -12,8 +12,11 @@ typical. The loop then climbs the rest of the way on its own small currents,
 which takes about 15 us at typical. The architecture's budget is 2 % within
 10 us, and the specification's own row (startup) allows 50 us to 1 %.
 
-2 Attempt
-=========
+READY releases PGOOD and the TRIM pins. It follows the settling through the
+delay node T, which charges only after the start-up has let go.
+
+2 Attempt 1: a later release of the start-up
+============================================
 
 The release was moved closer to the final value of A by weakening xm_sn, so
 that the sink keeps pulling B down for longer. Two sizes were run with the
@@ -35,15 +38,74 @@ The runs are in /tmp/h2/refstart_tt0 and /tmp/h2/refstart_ff_hot0 (1/1 um), /tmp
 /tmp/h2/refstart_tt_a1 and /tmp/h2/refstart_ss_a1 (0.3/10 um). The ss_cold
 figure of the kept size is from the CI run of 2026-12-25.
 
-3 Result
-========
-
 A weaker sense device shortens the settling only at typical. Where it holds
 the sink on past the final value of A, the reference locks at several
 microamperes with READY low (3.3 uA at tt for 0.3/10 um, 4.8 uA at ff_hot for
 0.5/4 um), which is the failure that the present size was chosen to avoid.
 The release threshold of a single sense device cannot follow A across the
-corners closely enough. A release that compares A with a replica of its own
-settled value, or a start-up current that scales with the loop's deficit, is
-the next step. The budget of 2 % within 10 us stays unmet, and the
-specification's 50 us is met.
+corners closely enough.
+
+3 Attempt 2: READY after a settled reference at a working supply
+================================================================
+
+Two faults were met with READY. On a 10 ms ramp at ff_hot READY rose at
+VSTORE = 0.43 V, where the TRIM keepers cannot hold against a leaking fuse
+bank. On the drawn core at tt, VSTORE raised to 1.10 V in 10 us left PGOOD
+high, although VREF was within 0.01 % at READY. The edge of READY coupled
+6.8 mV into VTAP through the READY track along the ladder.
+
+READY now needs three things: the start-up released, a supply sense that
+holds T clear until two keeper-sized hv NMOS in series with their gates at
+VSTORE sink more than a copy of the reference's current, and the delay of T.
+READY cuts the sense's pull-up, so a dip of VSTORE after READY does not
+restart the delay. READY's pull-up is a copy of the reference's current
+(about 11 nA), so that it rises over some 30 us in the drawn core. Six
+devices were added, the largest an lv PMOS of 0.5/1 um.
+
+The table below compares READY before and after the change. The slow-ramp
+and VREF figures come from short decks of the schematic core and switch
+(folder /tmp/h2b/x, runs slow_0, slow_final1, start_0 and start_final1). The
+VREF error is taken against its settled value at the end of each run.
+
+===========================================  =========  =========  =========
+Figure                                       tt         ss_cold    ff_hot
+===========================================  =========  =========  =========
+VSTORE at READY, 10 ms ramp, before          0.550 V    0.782 V    0.422 V
+VSTORE at READY, 10 ms ramp, after           0.729 V    0.781 V    0.671 V
+VREF error at READY, 10 ms ramp, before      -4.5 %     -1.7 %     -13.0 %
+VREF error at READY, 10 ms ramp, after       -2.0 %     -1.7 %     -2.4 %
+VREF error at READY, 10 us ramp, after       -0.018 %   -0.005 %   -0.045 %
+===========================================  =========  =========  =========
+
+On a slow ramp VREF is still low at READY because it rises by about 2 %
+between 0.8 and 1.2 V of VSTORE, which no delay removes. At ss_cold the
+reference itself starts near 0.78 V, so READY did not move there.
+
+The table below gives the refstart bench on the extracted core before the
+change (runs /tmp/h2b/runs/main_refstart_CORNER, a copy of the main branch)
+and after it (runs /tmp/h2b/runs/r3_refstart_CORNER). Before it, the fast
+edge of READY threw VREF out of its 1 % band at ff_hot, which set the
+settling time there.
+
+=================================  =========  =========  =========
+Figure                             tt         ss_cold    ff_hot
+=================================  =========  =========  =========
+Settling to 1 % (startup), before  23.2 us    47.5 us    65.0 us
+Settling to 1 % (startup), after   20.1 us    28.4 us    18.4 us
+READY at half VSTORE, before       50.1 us    85.1 us    64.9 us
+READY at half VSTORE, after        74.1 us    98.1 us    87.9 us
+=================================  =========  =========  =========
+
+4 Result
+========
+
+READY now rises only above the level at which the keepers hold their pins,
+and only after VREF is within 0.06 % on a fast ramp. The startup row at
+ff_hot, missed before at 65.0 us against its 50 us, is met at 18.4 us.
+VSTORE raised to 1.10 V
+at code 16 leaves PGOOD low on the extracted core at tt and ss_cold, and the
+leaky fuse bank passes again with 100 Mohm on every pin at ff_hot. The
+settling itself is unchanged, so the architecture's budget of 2 % within
+10 us stays unmet, and the specification's 50 us is met. A release that
+compares A with a replica of its own settled value, or a start-up current
+that scales with the loop's deficit, is the next step for the settling.
