@@ -16,6 +16,13 @@ xm_p2   a      b      VSTORE VSTORE sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68
 xm_a    a      a      VSS    VSS    sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; hv gate-source term
 xm_b    b      a      x      VSS    sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; K = 8, 70 mV across the stack
 
+* Copies of xm_p1 for READY's delay, supply sense and slew sit here, so that
+* B stays short in the layout and no READY track runs along it. The small
+* ones keep their channel charge off B when their drains swing.
+xm_tp   tc     b      VSTORE VSTORE sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; half of xm_p1
+xm_dp   dc     b      VSTORE VSTORE sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; about 18 nA
+xm_i2s  rs     b      VSTORE VSTORE sg13_lv_pmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u    ; READY's slew
+
 * The stack's gates sit on VREF, so its resistance tracks the follower and the
 * current stays near 18 nA from 0 to 70 C.
 xm_r1   x      VREF   r1     VSS    sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 20 squares each
@@ -68,7 +75,6 @@ xm_su2  su     sb     VSS    VSS    sg13_hv_nmos w=0.3u l=1u ng=1 as=0.1p ad=0.1
 * T charges with the reference's current less a ratioed copy, and only once
 * the start-up has let go and VSTORE is high enough, so READY follows both by
 * about 25 us, several time constants of VREF.
-xm_tp   tc     b      VSTORE VSTORE sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; half of xm_p1
 xm_tpc  t      VSS    tc     VSTORE sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; supply gate, protects xm_tp
 xm_tn   t      a      VSS    VSS    sg13_hv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; quarter of xm_a
 xm_tkc  t      VSTORE tk     VSS    sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; shields xm_tk
@@ -81,20 +87,17 @@ xc_t    t      VSS    cap_cmim w=13u l=13u                                      
 * TRIM keepers in series with their gates on VSTORE. It lets go of T near
 * 0.67 V at ff, 70 C and 0.73 V at tt, above the level at which a keeper
 * holds its pin against a leaking fuse bank. READY cuts the pull-up, so a
-* later dip of VSTORE does not restart the delay. The lv devices on B are
-* kept small, because their channel charge kicks B when their drains swing.
-xm_dp   dc     b      VSTORE VSTORE sg13_lv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; about 18 nA
+* later dip of VSTORE does not restart the delay.
 xm_dr   d      READY  dc     VSTORE sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; cut by READY, protects xm_dp
 xm_dn1  d      VSTORE dm     VSS    sg13_hv_nmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u   ; keeper size
 xm_dn2  dm     VSTORE VSS    VSS    sg13_hv_nmos w=0.3u l=10u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * Both inverters are skewed toward READY low, the safe state at low VSTORE.
-* READY rises on about 11 nA over some 30 us in the drawn core. Its track
-* couples into the ladder, and a fast edge lifted VTAP by 7 mV just as
-* PGOOD was released.
+* READY rises on about 11 nA over some 30 us in the drawn core, because its
+* track couples into the ladder, and a fast edge once lifted VTAP by 7 mV
+* just as PGOOD was released.
 xm_i1p  rb     t      VSTORE VSTORE sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_i1n  rb     t      VSS    VSS    sg13_hv_nmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u
-xm_i2s  rs     b      VSTORE VSTORE sg13_lv_pmos w=0.3u l=1u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u    ; READY's slew
 xm_i2p  READY  rb     rs     VSTORE sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u    ; protects xm_i2s
 xm_i2n  READY  rb     VSS    VSS    sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
