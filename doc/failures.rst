@@ -369,8 +369,27 @@ Fix
    ff_hot the untrimmed threshold at code 16 lies under 1.10 V. refstart
    gives 18.4 us at ff_hot.
 
-2.9 Quiescent current run stalled in the rectifier
---------------------------------------------------
+2.9 READY along node B
+---------------------
+
+Symptom
+   After the core's tracks were rerouted, VSTORE raised to 1.10 V at code
+   16 left PGOOD high on the extracted core at tt with the slow READY,
+   while the fast one of the main branch passed. VREF fell by 0.5 % while
+   READY rose.
+
+Cause
+   The copies of xm_p1 for the supply sense and READY's slew sat at the end
+   of the reference, so B's track ran beside READY's (69 fF), and READY's
+   slow edge fed about 3 nA into B for 30 us.
+
+Fix
+   The copies sit beside the multiplier, and B no longer runs beside READY.
+   VREF now rises by up to 0.12 % while READY rises, and PGOOD stays low in
+   that run at tt and ss_cold (decks n5 in /tmp/h2b/x).
+
+2.10 Quiescent current run stalled in the rectifier
+---------------------------------------------------
 
 Symptom
    With the new READY on one intermediate layout, iq at tt stopped with

@@ -64,7 +64,7 @@ devices were added, the largest an lv PMOS of 0.5/1 um.
 
 The table below compares READY before and after the change. The slow-ramp
 and VREF figures come from short decks of the schematic core and switch
-(folder /tmp/h2b/x, runs slow_0, slow_final1, start_0 and start_final1). The
+(folder /tmp/h2b/x, runs slow_0, slow_fin, start_0 and start_fin). The
 VREF error is taken against its settled value at the end of each run.
 
 ===========================================  =========  =========  =========
@@ -74,7 +74,7 @@ VSTORE at READY, 10 ms ramp, before          0.550 V    0.782 V    0.422 V
 VSTORE at READY, 10 ms ramp, after           0.729 V    0.781 V    0.671 V
 VREF error at READY, 10 ms ramp, before      -4.5 %     -1.7 %     -13.0 %
 VREF error at READY, 10 ms ramp, after       -2.0 %     -1.7 %     -2.4 %
-VREF error at READY, 10 us ramp, after       -0.018 %   -0.005 %   -0.045 %
+VREF error at READY, 10 us ramp, after       -0.018 %   -0.005 %   -0.046 %
 ===========================================  =========  =========  =========
 
 On a slow ramp VREF is still low at READY because it rises by about 2 %
@@ -82,30 +82,32 @@ between 0.8 and 1.2 V of VSTORE, which no delay removes. At ss_cold the
 reference itself starts near 0.78 V, so READY did not move there.
 
 The table below gives the refstart bench on the extracted core before the
-change (runs /tmp/h2b/runs/main_refstart_CORNER, a copy of the main branch)
-and after it (runs /tmp/h2b/runs/r3_refstart_CORNER). Before it, the fast
-edge of READY threw VREF out of its 1 % band at ff_hot, which set the
-settling time there.
+change (runs /tmp/h2b/runs/main2_refstart_CORNER, a copy of the main branch
+with its layout) and after it (runs /tmp/h2b/runs/r9_refstart_CORNER). On an
+earlier layout, where READY's track ran along the ladder, the fast edge of
+READY threw VREF out of its 1 % band at ff_hot and set the settling time
+there to 65.0 us (run /tmp/h2b/runs/main_refstart_ff_hot).
 
 =================================  =========  =========  =========
 Figure                             tt         ss_cold    ff_hot
 =================================  =========  =========  =========
-Settling to 1 % (startup), before  23.2 us    47.5 us    65.0 us
-Settling to 1 % (startup), after   20.1 us    28.4 us    18.4 us
-READY at half VSTORE, before       50.1 us    85.1 us    64.9 us
-READY at half VSTORE, after        74.1 us    98.1 us    87.9 us
+Settling to 1 % (startup), before  23.1 us    47.5 us    9.6 us
+Settling to 1 % (startup), after   21.2 us    47.5 us    10.7 us
+READY at half VSTORE, before       51.0 us    86.2 us    66.6 us
+READY at half VSTORE, after        59.3 us    100.1 us   82.7 us
 =================================  =========  =========  =========
 
 4 Result
 ========
 
 READY now rises only above the level at which the keepers hold their pins,
-and only after VREF is within 0.06 % on a fast ramp. The startup row at
-ff_hot, missed before at 65.0 us against its 50 us, is met at 18.4 us.
-VSTORE raised to 1.10 V
+and only after VREF is within 0.06 % on a fast ramp. VSTORE raised to 1.10 V
 at code 16 leaves PGOOD low on the extracted core at tt and ss_cold, and the
 leaky fuse bank passes again with 100 Mohm on every pin at ff_hot. The
-settling itself is unchanged, so the architecture's budget of 2 % within
-10 us stays unmet, and the specification's 50 us is met. A release that
-compares A with a replica of its own settled value, or a start-up current
-that scales with the loop's deficit, is the next step for the settling.
+settling itself is unchanged. At ss_cold it takes 47.5 us on the present
+layout, close to the specification's 50 us, against 25.5 us on an earlier
+layout without the 51 fF between A and B (run
+/tmp/h2b/runs/r8_refstart_ss_cold). The architecture's budget of 2 % within
+10 us stays unmet. A release that compares A with a replica of its own
+settled value, or a start-up current that scales with the loop's deficit,
+is the next step for the settling.
