@@ -7,6 +7,10 @@ iq  quiescent current of the macro at 1.20 V, carrier off
 .include $ROOT/circuits/pop_rail.sp
 .include $ROOT/benches/loads/lmatch.sp
 
+* The time step stalls at the comparator's edges with the default truncation
+* tolerance, so it is tightened.
+.option trtol=1
+
 * ------------------------------------------------------------------------------
 * Macro at code 16, RF source off, VLOAD open
 * ------------------------------------------------------------------------------
