@@ -10,6 +10,7 @@
 xrect   RFP RFN VSTORE VSS                                       rect
 xarray  VSTORE VSS                                               array
 xlsw    VSTORE VSS VLOAD PGOOD READY                             lsw
+xlimit  VSTORE VSS VREF LTAP ILIM READY                          limit
 
 * ------------------------------------------------------------------------------
 * Detector core

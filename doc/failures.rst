@@ -218,3 +218,57 @@ Fix
    68 us after the start of a 10 us ramp at ss_cold in the refstart bench,
    schematic, CI run of 2026-12-25), and the trimmed threshold at 0 and
    70 C is read from one slow ramp 30 mV either side of the 27 C figure.
+
+2 Faults met in the limiter
+===========================
+
+Each fault below was met while the shunt limiter was built and simulated on
+the schematic.
+
+2.1 Relaxation oscillation on a small store
+-------------------------------------------
+
+Symptom
+   With 220 uA into 5 nF behind the bond wire, VSTORE swung between 1.24
+   and 1.61 V and never settled (current source in place of the
+   rectifier, tt).
+
+Cause
+   LTAP lags VSTORE by about 1.5 us, because the ladder's megohms drive the
+   comparator's large input gate on VTAP. The pair's output O1 then has to
+   slew about 0.5 V on a few nA, so the shunt opened late and fully.
+
+Fix
+   O1 carries a 150 fF capacitor to VSS, so a fast rise of VSTORE opens the
+   lv driver directly. The loop then settles to within 20 mV in about
+   30 us, but the first rise still overshoots to 1.75 V in the same test.
+   Not closed.
+
+2.2 Limiter on during start-up
+------------------------------
+
+Symptom
+   With the O1 capacitor in place, the shunt drew 100 uA from the bench
+   charger below the knee.
+
+Cause
+   The capacitor starts at 0 V, so the driver opens as soon as VSTORE passes
+   its threshold, before the reference can pull O1 up.
+
+Fix
+   An hv PMOS holds O1 at VSTORE while READY is low.
+
+2.3 Limiter bench stalls at ff_hot
+----------------------------------
+
+Symptom
+   The limit bench stops with "timestep too small" within the first 2 ns
+   at ff_hot, at the held rail and at the limiter-alone rail. tt and
+   ss_cold finish.
+
+Cause
+   Not found. Tightening the truncation tolerance and delaying the ramps
+   by 1 us did not help.
+
+Fix
+   None yet.
