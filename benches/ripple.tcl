@@ -7,7 +7,7 @@ package require poprail
 
 namespace eval ::poprail::ripple {
     variable rail    1.20      ;# V, pre-charged rail
-    variable charge  120e-6    ;# s, bench precharge of the store
+    variable start   25e-6     ;# s, PGOOD latency and soft start after READY
     variable enable  100e-9    ;# s, ring enable after the precharge switch opens
     variable after   350e-9    ;# s, run after the enable
     variable edge    100e-12   ;# s, enable edge
@@ -15,19 +15,17 @@ namespace eval ::poprail::ripple {
 }
 
 # The carrier is off and a bench switch charges the 1 uF store to 1.20 V
-# through the bond wire, then opens. The whole run starts from 0 V because the
-# array's NQS model cannot start from an operating point at a charged rail.
-# The time step stalled where the switch closes onto the ring, so the
-# truncation tolerance is tightened.
-proc ::poprail::ripple::body {code} {
+# through the bond wire. The precharge lasts as long as READY takes at this
+# corner on the tester's power-up, plus the PGOOD latency and the soft start,
+# then the switch opens and the ring is enabled. The whole run starts from
+# 0 V because the array's NQS model cannot start from an operating point at
+# a charged rail. The time step stalled where the switch closes onto the
+# ring, so the truncation tolerance is tightened.
+proc ::poprail::ripple::body {code open on} {
     variable rail
-    variable charge
-    variable enable
     variable edge
-    set on [expr {$charge + $enable}]
-    return [string map [list @RAIL@ $rail @OPEN@ [expr {$charge - 1e-6}] @OFF@ [expr {$charge - 0.99e-6}] \
-        @ON@ $on @HIGH@ [expr {$on + $edge}] \
-        @TRIM@ [::poprail::bench::trim_lines $code vstore]] {
+    return [string map [list @RAIL@ $rail @OPEN@ $open @OFF@ [expr {$open + 10e-9}] \
+        @ON@ $on @HIGH@ [expr {$on + $edge}] @TRIM@ [::poprail::bench::trim_lines $code vstore]] {
 .option trtol=1
 vsource  src    0 0
 rsourcep src    srcp 25
@@ -50,15 +48,21 @@ renable  enable en 1k
 
 ::poprail::bench::main {
     set folder [::poprail::bench::folder]
-    lassign [::poprail::bench::trimmed_detector] code threshold
-    set on   [expr {$::poprail::ripple::charge + $::poprail::ripple::enable}]
-    set stop [expr {$on + $::poprail::ripple::after}]
+    lassign [::poprail::bench::trimmed_detector] code threshold ready
+    set opened [expr {$ready + $::poprail::ripple::start}]
+    set on     [expr {$opened + $::poprail::ripple::enable}]
+    set stop   [expr {$on + $::poprail::ripple::after}]
 
     set includes {circuits/core.sp circuits/pop_rail.sp benches/loads/lmatch.sp benches/loads/ring173.sp}
     set session [::poprail::bench::session ripple "ripple at code $code" $includes \
-        [::poprail::ripple::body $code]]
-    set data [::poprail::spice::transient $session 0.5u $stop 0.5u \
-        {v(vstore) v(pgood) v(vload) v(xdut.xcore.vtap) v(xdut.vref)} [file join $folder ripple.txt] uic]
+        [::poprail::ripple::body $code $opened $on]]
+    set send ::poprail::spice::send
+    set vectors {v(vstore) v(pgood) v(vload) v(xdut.xcore.vtap) v(xdut.vref) v(xdut.xcore.xcomp.o1) v(xdut.xcore.xcomp.e1)}
+    $send $session "save [join $vectors]"
+    $send $session "tran 0.5u $stop 0 0.5u uic"
+    set path [file join $folder ripple.txt]
+    $send $session "wrdata $path [join $vectors]"
+    set data [::poprail::wave::read $path]
     ::poprail::spice::stop $session
 
     set times  [::poprail::wave::column $data time]
@@ -67,6 +71,8 @@ renable  enable en 1k
     set vload  [::poprail::wave::column $data v(vload)]
     set vtap   [::poprail::wave::column $data v(xdut.xcore.vtap)]
     set vref   [::poprail::wave::column $data v(xdut.vref)]
+    set first  [::poprail::wave::column $data v(xdut.xcore.xcomp.o1)]
+    set diode  [::poprail::wave::column $data v(xdut.xcore.xcomp.e1)]
 
     set level [::poprail::wave::value_at $times $supply $on]
     if {[::poprail::wave::value_at $times $pgood $on] < 0.9 * $level} {
@@ -80,10 +86,18 @@ renable  enable en 1k
     foreach tap $vtap reference $vref {
         lappend margin [expr {$tap - $reference}]
     }
+    # The first stage is balanced where its output o1 equals its load
+    # diode's node e1, so a crossing of o1 through e1 is a decision.
+    set stage {}
+    foreach output $first load $diode {
+        lappend stage [expr {$output - $load}]
+    }
     set share [::poprail::wave::ratio $pgood $supply]
 
     ::poprail::bench::figure code        $code
+    ::poprail::bench::figure precharge_us [expr {1e6 * $opened}]
     ::poprail::bench::figure vpp_mv      [expr {1e3 * [::poprail::wave::peak_to_peak $times $supply $on $stop]}]
     ::poprail::bench::figure pgood_edges [::poprail::wave::edges $times $share 0.5 $on]
+    ::poprail::bench::figure stage_edges [::poprail::wave::edges $times $stage 0.0 $on]
     ::poprail::bench::figure margin_mv   [expr {1e3 * [::poprail::wave::minimum $times $margin $on $stop]}]
 }

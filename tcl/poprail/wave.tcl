@@ -18,7 +18,7 @@ proc ::poprail::wave::read {path} {
     set lines [split [string trim [::read $channel]] \n]
     close $channel
     set names [string tolower [lindex $lines 0]]
-    if {[llength $names] < 2 || [lindex $names 0] ni {time frequency v-sweep i-sweep temp-sweep}} {
+    if {[llength $names] < 2 || [lindex $names 0] ni {time stime frequency v-sweep i-sweep temp-sweep}} {
         error "waveform file $path has no header of vector names"
     }
     set columns [llength $names]
@@ -43,6 +43,26 @@ proc ::poprail::wave::read {path} {
         error "waveform file $path holds no samples"
     }
     return $data
+}
+
+# The samples of a waveform up to and including time 'end'.
+proc ::poprail::wave::cut {data end} {
+    set times [column $data time]
+    set last -1
+    foreach time $times {
+        if {$time > $end} {
+            break
+        }
+        incr last
+    }
+    if {$last < 1} {
+        error "fewer than two samples up to $end"
+    }
+    set result [dict create]
+    dict for {name values} $data {
+        dict set result $name [lrange $values 0 $last]
+    }
+    return $result
 }
 
 proc ::poprail::wave::column {data name} {
