@@ -29,10 +29,11 @@ rtrim2   trim2  0     100k
 rtrim1   trim1  0     100k
 rtrim0   trim0  0     100k
 
-* Stage latches start in their carrier-off state, as in the rect testbench.
-.ic v(xdut.xrect.v1)=0.375 v(xdut.xrect.v2)=0.75 v(xdut.xrect.v3)=1.125
-.ic v(xdut.xrect.a1)=0.375 v(xdut.xrect.b1)=0.00 v(xdut.xrect.a2)=0.75 v(xdut.xrect.b2)=0.375
-.ic v(xdut.xrect.a3)=1.125 v(xdut.xrect.b3)=0.75 v(xdut.xrect.a4)=1.50  v(xdut.xrect.b4)=1.125
+* The rectifier's stages are not set by .ic. With uic the rail starts at 0 V,
+* so stage nodes set to their 1.50 V levels forward-bias the top stage's
+* junctions by up to 1.5 V at the first step, which stalls the step at ff_hot.
+* The stages start from the rail's own leakage state and the carrier sets
+* them within 0.2 us.
 
 * ------------------------------------------------------------------------------
 * Limiter alone at 1.20 V, biased by its own core

@@ -2,8 +2,8 @@
 * limit.sp  shunt limiter holding VSTORE under 1.50 V
 * ==============================================================================
 * The knee is where LTAP crosses VREF, near 1.44 V at code 16. Below it the
-* pair's output O1 sits at VSTORE and the shunt is off, so the block draws the
-* 9 nA of ILIM and leakage.
+* shunt is off and the block draws the 9 nA of ILIM, the driver's copy of I2
+* and leakage.
 
 .subckt limit VSTORE VSS VREF LTAP ILIM READY
 
@@ -17,7 +17,14 @@ xm_in2  d2     LTAP   ILIM   VSS    sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34
 xm_cs1  e1     VSTORE d1     VSS    sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm_cs2  o1     VSTORE d2     VSS    sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm_ld1  e1     e1     VSTORE VSTORE sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm_ld2  o1     e1     VSTORE VSTORE sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_ld2  m      e1     VSTORE VSTORE sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Below the knee the mirror output would pull O1 up to VSTORE, and the pair
+* then needs several microseconds on its 9 nA to bring O1 down to where the
+* driver conducts, so the rail overshoots. The diode in series with the
+* mirror output stops O1 one diode drop below VSTORE instead. The driver is
+* four of these diodes, so at rest it carries four times I2, a few nA.
+xm_clp  o1     o1     m      m      sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; unit of the driver
 
 * O1 carries most of its capacitance to VSS, so a fast rise of VSTORE opens
 * the driver at once, ahead of the ladder's microsecond lag. READY holds O1 at
@@ -30,13 +37,15 @@ xm_rst  o1     READY  VSTORE VSTORE sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=
 * ------------------------------------------------------------------------------
 * An lv PMOS opens within 0.4 V of VSTORE. The hv cascode with its gate on VSS
 * keeps its drain above 0.5 V.
-xm_dr   p2     o1     VSTORE VSTORE sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; small gate on O1
+xm_dr   p2     o1     VSTORE VSTORE sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; four xm_clp
 xm_drc  g      VSS    p2     VSTORE sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xr_g    g      VSS    VSS    rhigh w=0.5u l=354.2u                                                      ; about 1 Mohm, shunt off below 0.3 uA
+xr_g    g      VSS    VSS    rhigh w=0.5u l=2125.2u                                                     ; about 6 Mohm, shunt off below 0.1 uA
 
 * ------------------------------------------------------------------------------
 * Shunt
 * ------------------------------------------------------------------------------
-xm_sh   VSTORE g      VSS    VSS    sg13_hv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; about 0.4 mA at 1.50 V, twice the carrier at 0 dBm
+* Wide enough to carry the carrier's current at 0 dBm with its gate near
+* 0.85 V, so the loop keeps its gain and never runs the gate into VSTORE.
+xm_sh   VSTORE g      VSS    VSS    sg13_hv_nmos w=40u l=0.5u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u ; about 3 mA with the gate at VSTORE
 
 .ends limit
