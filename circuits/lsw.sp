@@ -11,7 +11,9 @@
 * Pass device
 * ------------------------------------------------------------------------------
 * Its bulk is VSTORE, so in the off state most of the gate capacitance goes to
-* VSTORE and the gate follows a rising VSTORE before the driver is biased.
+* VSTORE. The gate's pull-ups have no headroom below about 0.7 V, so the MIM
+* capacitor makes that coupling five times the gate's coupling to VLOAD and
+* VSS, and the gate follows a fast rise of VSTORE from 0 V within 15%.
 xm_pass VLOAD  gate   VSTORE VSTORE sg13_hv_pmos w=10u l=0.45u ng=1 m=70 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 700 um, 7 mV at 200 uA from 1.00 V
 
 * ------------------------------------------------------------------------------
@@ -19,13 +21,14 @@ xm_pass VLOAD  gate   VSTORE VSTORE sg13_hv_pmos w=10u l=0.45u ng=1 m=70 as=3.4p
 * ------------------------------------------------------------------------------
 xm_upg  gate   PGOOD  VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; fast turn-off on a PGOOD fall
 xm_upr  gate   READY  VSTORE VSTORE sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; holds off until READY
+xc_hold gate   VSTORE cap_cmim w=18.3u l=18.3u                                                         ; 0.5 pF, about the pass gate's own coupling
 
 * ------------------------------------------------------------------------------
 * Soft-start pull-down
 * ------------------------------------------------------------------------------
 * The gate is discharged through rhigh instead of a current source, so the
 * driver needs no bias. The RC with the gate sets the turn-on time.
-xr_soft gate   soft   VSS    rhigh w=0.5u l=708.4u                                                   ; about 2 Mohm, ton 1 to 5 us
+xr_soft gate   soft   VSS    rhigh w=0.5u l=708.4u                                                   ; about 2 Mohm, ton 1.4 to 7 us
 xm_dng  soft   PGOOD  mid    VSS    sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm_dnr  mid    READY  VSS    VSS    sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
