@@ -119,6 +119,7 @@ if length(time) gt 100
   meas tran m_tload  when v(VLOAD5)=$&vnear     rise=1 > /dev/null
   meas tran m_vgate6 avg  v(xlsw6.gate)         from=25u to=30u > /dev/null
   meas tran m_vmin7  min  v(VSTORE7)            from=2u to=15u > /dev/null
+  meas tran m_vpre7  find v(VSTORE7)            at=1u > /dev/null
   meas tran m_vmax8  max  v(VLOAD8)             from=0 to=30u > /dev/null
   if length(m_vload1) eq 1
     set vload1 = $&m_vload1
@@ -143,8 +144,12 @@ if length(time) gt 100
   if length(m_vgate6) eq 1
     set vgate6 = $&m_vgate6
   end
-  if length(m_vmin7) eq 1
-    set vmin7 = $&m_vmin7
+  * A failed operating point leaves the store empty, so the dip counts only
+  * from a store that was charged before the switch closed.
+  if (length(m_vmin7) eq 1) and (length(m_vpre7) eq 1)
+    if m_vpre7 gt 1.05
+      set vmin7 = $&m_vmin7
+    end
   end
   if length(m_vmax8) eq 1
     set vmax8 = $&m_vmax8

@@ -26,6 +26,12 @@ xm_ld2  m      e1     VSTORE VSTORE sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34
 * four of these diodes, so at rest it carries four times I2, a few nA.
 xm_clp  o1     o1     m      m      sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; unit of the driver
 
+* Two diodes from VSTORE stop O1 from winding down further than two drops,
+* so the lv driver's gate stays within its rating while the rail is held at
+* 1.50 V, and the loop recovers sooner from an overload.
+xm_lo1  x      x      VSTORE VSTORE sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_lo2  o1     o1     x      x      sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * O1 carries most of its capacitance to VSS, so a fast rise of VSTORE opens
 * the driver at once, ahead of the ladder's microsecond lag. READY holds O1 at
 * VSTORE during start-up, because the capacitor starts empty.

@@ -242,7 +242,7 @@ Fix
    O1 carries a 150 fF capacitor to VSS, so a fast rise of VSTORE opens the
    lv driver directly. The loop then settles to within 20 mV in about
    30 us, but the first rise still overshoots to 1.75 V in the same test.
-   Not closed.
+   The overshoot is closed by the change in 2.4.
 
 2.2 Limiter on during start-up
 ------------------------------
@@ -263,12 +263,113 @@ Fix
 
 Symptom
    The limit bench stops with "timestep too small" within the first 2 ns
-   at ff_hot, at the held rail and at the limiter-alone rail. tt and
-   ss_cold finish.
+   at ff_hot, naming VSTORE or a source branch. tt and ss_cold finish.
+   Tightening the truncation tolerance and delaying the ramps by 1 us did
+   not help.
 
 Cause
-   Not found. Tightening the truncation tolerance and delaying the ramps
-   by 1 us did not help.
+   The bench set the rectifier's stage nodes by .ic to their levels at a
+   1.50 V rail, while uic starts VSTORE at 0 V. At the first step the top
+   stage's PMOS drains and isolated wells are forward biased by up to
+   1.5 V against the rail, and at the fast, hot corner the junction
+   currents collapse the step. The same deck without the .ic lines runs.
+   After main's comparator and ladder changes the deck with the .ic lines
+   happened to pass at ff_hot, so the hazard depends on the step sequence.
 
 Fix
-   None yet.
+   The stages start from the rail's own leakage state. The carrier settles
+   them within 0.2 us. At tt the figures are the same to 0.1 uA with and
+   without the .ic lines. At ff_hot the net current at -10 dBm stays at
+   -431.2 uA from 0.2 to 4.1 us after the carrier starts, while the start
+   from the .ic lines read -469.6 uA. The limitstep bench starts its stages
+   the same way.
+
+2.4 Overshoot and relaxation on a 50 nF store
+---------------------------------------------
+
+Symptom
+   With 220 uA into a 50 nF store behind the bond wire, starting from
+   1.42 V with READY up, VSTORE peaked at 1.549 V at tt and then swung by
+   28 mV peak-to-peak with a period near 60 us (current source in place of
+   the rectifier, schematic).
+
+Cause
+   Below the knee the mirror output pulled O1 up to VSTORE, about 0.35 V
+   above the level where the driver conducts. The pair moved O1 down on at
+   most 9 nA into 150 fF, so the shunt opened about 20 us after the knee,
+   fully, with its gate at VSTORE. The 5 um shunt then carried at most
+   0.44 mA, so it ran in saturation and the loop had no proportional range.
+   A smaller O1 capacitor shortened the delay (1.465 V peak with none) but
+   turned the loop into a relaxation oscillator between 0 and 0.39 mA.
+
+Fix
+   An lv diode in series with the mirror output holds O1 one diode drop
+   below VSTORE at rest, and the driver is four of these diodes, so at rest
+   it carries four times the pair's I2 and opens within about 130 mV of O1
+   travel. The gate resistor is 6 Mohm and the shunt 40 um, so the shunt
+   carries the carrier's current with its gate near 0.85 V. With the same
+   current source, the peak is 1.450, 1.471 and 1.411 V at tt, ss_cold and
+   ff_hot and the swing over the last 10 us is below 0.2 mV. The limiter
+   draws 11.2, 6.2 and 15.0 nA at 1.20 V in the same scratch runs.
+
+2.5 Clamps on O1 that failed at the corners
+-------------------------------------------
+
+Symptom
+   Two other ways of holding O1 near the driver's threshold worked at tt
+   and failed elsewhere. lv diodes under both mirror loads turned the shunt
+   on from VSTORE = 0.85 V at ss_cold, drawing 0.08 to 2.6 mA on a slow
+   ramp to 1.46 V. An hv PMOS follower from VREF that capped O1 held VSTORE
+   at 1.25 V at ff_hot and drew 0.7 uA at 1.20 V.
+
+Cause
+   A diode under the VREF-side load takes the headroom of that branch.
+   When the branch starves, the mirror stops sourcing and the LTAP side
+   pulls O1 down, which is the shunt's on state. A cap referred to VREF
+   adds the spread of an hv and an lv threshold to the knee.
+
+Fix
+   The diode sits only in the O1 branch, under the mirror output, where
+   the headroom is not needed. Its level follows the driver because both
+   are lv PMOS at the same current density.
+
+2.6 Load switch on a fast ramp into a light load
+------------------------------------------------
+
+Symptom
+   In the design review's runs of ripple's pre-charge, with the ring on
+   VLOAD and VSTORE rising from 0 to 1 V in about 20 us, VLOAD reached 47%
+   of VSTORE at tt and 68% at ss_cold as VSTORE passed 0.40 V.
+
+Cause
+   Two couplings add. Below about 0.7 V the gate's pull-ups have no
+   headroom, and the gate followed VSTORE with only 75% of its swing at
+   ss_cold, because about a quarter of its capacitance goes to VLOAD and
+   VSS. The pass device's drain junction to its n-well (about 0.4 pF for
+   700 um) also couples VLOAD to VSTORE. With 5 pF on VLOAD this junction
+   alone gives 6 to 8%. The ring's supply carries much less than 5 pF, so
+   by estimate the junction accounts for most of the 47% at tt. This was
+   not simulated with the ring.
+
+Fix
+   A 0.5 pF MIM capacitor from the gate to VSTORE makes the gate follow
+   within 15% from 0 V. The soft-start resistor stays at 2 Mohm, so the
+   turn-on takes 1.4 to 7.1 us. The junction coupling remains, and the
+   lswramp bench holds the whole to 10% with 5 pF and no resistor.
+
+2.7 Load-switch bench with an empty store
+-----------------------------------------
+
+Symptom
+   With the soft-start resistor at 1 or 1.5 Mohm, the lsw bench at ss_cold
+   printed a rail minimum of 0.01 V for the closing onto the receiver.
+
+Cause
+   The operating point failed after gmin and source stepping. ngspice then
+   ran a transient operating point, which left the 5 nF store that is
+   charged through 1 Mohm empty, and printed no error.
+
+Fix
+   The resistor stays at 2 Mohm, where the operating point converges at
+   every corner. The bench prints the rail minimum only when the store is
+   above 1.05 V before the switch closes.
