@@ -38,7 +38,7 @@ rtrim0   trim0  0     100k
 
 .control
 save v(vstore) v(xdut.ready)
-tran 20p 150u 0 0.1u uic
+tran 20p 150u 0 20n uic
 
 * ------------------------------------------------------------------------------
 * Peak and settled level

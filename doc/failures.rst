@@ -307,10 +307,13 @@ Fix
    below VSTORE at rest, and the driver is four of these diodes, so at rest
    it carries four times the pair's I2 and opens within about 130 mV of O1
    travel. The gate resistor is 6 Mohm and the shunt 40 um, so the shunt
-   carries the carrier's current with its gate near 0.85 V. With the same
-   current source, the peak is 1.450, 1.471 and 1.411 V at tt, ss_cold and
-   ff_hot and the swing over the last 10 us is below 0.2 mV. The limiter
-   draws 11.2, 6.2 and 15.0 nA at 1.20 V in the same scratch runs.
+   carries the carrier's current with its gate near 0.85 V. Two lv diodes
+   from VSTORE stop O1 two drops below VSTORE, because with the rail held
+   at 1.50 V the pair otherwise wound O1 down to 0.45 V at ff_hot and put
+   more than 1 V on the lv driver's gate. With the same current source, the
+   peak is 1.458, 1.472 and 1.461 V at tt, ss_cold and ff_hot, and the
+   swing over the last 10 us is below 0.1 mV. In the same scratch runs the
+   limiter draws 11.1 nA at 1.20 V at tt and 13.8 nA at ff_hot.
 
 2.5 Clamps on O1 that failed at the corners
 -------------------------------------------
@@ -373,3 +376,20 @@ Fix
    The resistor stays at 2 Mohm, where the operating point converges at
    every corner. The bench prints the rail minimum only when the store is
    above 1.05 V before the switch closes.
+
+2.8 Limiter settling run stalled during the hold
+------------------------------------------------
+
+Symptom
+   The limitstep run at tt stopped with "timestep too small" at 52 us,
+   during the hold at 1.42 V with the carrier off, in the inner diode of
+   the first rectifier stage's isolated well.
+
+Cause
+   The same isolated-well diode as in 1.4 and 1.13, with steps of up to
+   0.1 us while the stage nodes drift on leakage.
+
+Fix
+   The run holds its time step to at most 20 ns. The carrier already
+   keeps the step far below that, so only the hold costs more steps.
+
