@@ -118,7 +118,7 @@ if length(time) gt 100
   meas tran m_tpgood when v(PGOOD5)=$&vhalf     rise=1 > /dev/null
   meas tran m_tload  when v(VLOAD5)=$&vnear     rise=1 > /dev/null
   meas tran m_vgate6 avg  v(xlsw6.gate)         from=25u to=30u > /dev/null
-  meas tran m_vmin7  min  v(VSTORE7)            from=2u to=15u > /dev/null
+  meas tran m_vmin7  min  v(VSTORE7)            from=2u to=10u > /dev/null
   meas tran m_vpre7  find v(VSTORE7)            at=1u > /dev/null
   meas tran m_vmax8  max  v(VLOAD8)             from=0 to=30u > /dev/null
   if length(m_vload1) eq 1

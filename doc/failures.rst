@@ -393,3 +393,23 @@ Fix
    The run holds its time step to at most 20 ns. The carrier already
    keeps the step far below that, so only the hold costs more steps.
 
+2.9 Limiter not settled within 5 mV on the carrier
+--------------------------------------------------
+
+Symptom
+   In the limitstep runs at 0 dBm from 1.42 V on a 50 nF store, VSTORE
+   peaked at 1.457 V at tt and 1.471 V at ss_cold. Over the last 10 us of
+   the 30 us carrier run it still spanned 8.4 and 7.7 mV around 1.437 and
+   1.445 V, so the bench printed no settled level. With a current source in
+   place of the rectifier the same limiter settles below 0.1 mV, and the
+   carrier alone puts 1.0 mV peak-to-peak on the held rail at tt.
+
+Cause
+   Not found. The runs keep no waveform, so a slow approach (for example
+   the rectifier's stages settling from their leakage state) cannot be told
+   from a sustained swing.
+
+Fix
+   None yet. A longer run that writes VSTORE is needed, at about 58 CPU
+   minutes for 30 us of carrier.
+
