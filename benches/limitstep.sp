@@ -43,25 +43,31 @@ tran 20p 150u 0 20n uic
 * ------------------------------------------------------------------------------
 * Peak and settled level
 * ------------------------------------------------------------------------------
-* The last 10 us must stay within 5 mV peak-to-peak to count as settled.
+* The last 10 us must stay within 5 mV peak-to-peak to count as settled. The
+* swing of the 10 us before is printed too, so that a decaying swing can be
+* told from a sustained one.
 let tlast  = time[length(time) - 1]
 let vstart = 1e30
 let rdy    = 0
 let vpeak  = 1e30
 let vlast  = 1e30
 let vswing = 1e30
+let vprior = 1e30
 meas tran vstart find v(vstore) at=119.5u
 meas tran rdy    find v(xdut.ready) at=119.5u
 meas tran vpeak  max v(vstore) from=120u to=150u
 meas tran vlast  avg v(vstore) from=140u to=150u
 meas tran vswing pp  v(vstore) from=140u to=150u
+meas tran vprior pp  v(vstore) from=130u to=140u
 if tlast > 149.99u
-  if (vstart < 1e29) and (vpeak < 1e29) and (vlast < 1e29) and (vswing < 1e29)
+  if (vstart < 1e29) and (vpeak < 1e29) and (vlast < 1e29) and (vswing < 1e29) and (vprior < 1e29)
     if rdy gt 0.9 * vstart
-      let start_v   = vstart
-      let peak_v    = vpeak
-      let end_pp_mv = vswing * 1e3
-      print start_v peak_v end_pp_mv
+      let start_v     = vstart
+      let peak_v      = vpeak
+      let prior_pp_mv = vprior * 1e3
+      let end_pp_mv   = vswing * 1e3
+      let end_v       = vlast
+      print start_v peak_v prior_pp_mv end_pp_mv end_v
       if end_pp_mv lt 5
         let settled_v = vlast
         print settled_v
