@@ -8,7 +8,7 @@ CORNER  ?= tt
 BENCH   ?= powerup
 CORES   ?= $(shell nproc)
 
-.PHONY: all main sim offset crossings netlists layout rules test signoff pending check clean
+.PHONY: all main sim offset crossings limitstep netlists layout rules test signoff pending check clean
 
 all: check
 
@@ -32,6 +32,12 @@ offset: netlists layout
 # outside CI. Writes doc/crossings.rst.
 crossings: netlists layout
 	tclsh crossings/run.tcl build/crossings
+
+# The limiter at 0 dBm on a 50 nF store, about an hour a corner, outside CI.
+limitstep: netlists layout
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim crossings/crossings.toml limitstep --corner $$corner --out build/sim/limitstep_$$corner || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Generated netlists

@@ -596,3 +596,305 @@ Fix
    A net with pins in that channel from both rows joins its upper-row pins
    on Metal4, and no Metal4 crossing of a row is placed within 1 um of such
    a pin. Nets of the upper row alone take the tracks nearest that row.
+
+4 Faults met in the limiter
+===========================
+
+Each fault below was met while the shunt limiter was built and simulated on
+the schematic.
+
+4.1 Relaxation oscillation on a small store
+-------------------------------------------
+
+Symptom
+   With 220 uA into 5 nF behind the bond wire, VSTORE swung between 1.24
+   and 1.61 V and never settled (current source in place of the
+   rectifier, tt).
+
+Cause
+   LTAP lags VSTORE by about 1.5 us, because the ladder's megohms drive the
+   comparator's large input gate on VTAP. The pair's output O1 then has to
+   slew about 0.5 V on a few nA, so the shunt opened late and fully.
+
+Fix
+   O1 carries a 150 fF capacitor to VSS, so a fast rise of VSTORE opens the
+   lv driver directly. The loop then settles to within 20 mV in about
+   30 us, but the first rise still overshoots to 1.75 V in the same test.
+   The overshoot is closed by the change in 2.4.
+
+4.2 Limiter on during start-up
+------------------------------
+
+Symptom
+   With the O1 capacitor in place, the shunt drew 100 uA from the bench
+   charger below the knee.
+
+Cause
+   The capacitor starts at 0 V, so the driver opens as soon as VSTORE passes
+   its threshold, before the reference can pull O1 up.
+
+Fix
+   An hv PMOS holds O1 at VSTORE while READY is low.
+
+4.3 Limiter bench stalls at ff_hot
+----------------------------------
+
+Symptom
+   The limit bench stops with "timestep too small" within the first 2 ns
+   at ff_hot, naming VSTORE or a source branch. tt and ss_cold finish.
+   Tightening the truncation tolerance and delaying the ramps by 1 us did
+   not help.
+
+Cause
+   The bench set the rectifier's stage nodes by .ic to their levels at a
+   1.50 V rail, while uic starts VSTORE at 0 V. At the first step the top
+   stage's PMOS drains and isolated wells are forward biased by up to
+   1.5 V against the rail, and at the fast, hot corner the junction
+   currents collapse the step. The same deck without the .ic lines runs.
+   After main's comparator and ladder changes the deck with the .ic lines
+   happened to pass at ff_hot, so the hazard depends on the step sequence.
+
+Fix
+   The stages start from the rail's own leakage state. The carrier settles
+   them within 0.2 us. At tt the figures are the same to 0.1 uA with and
+   without the .ic lines. At ff_hot the net current at -10 dBm stays at
+   -431.2 uA from 0.2 to 4.1 us after the carrier starts, while the start
+   from the .ic lines read -469.6 uA. The limitstep bench starts its stages
+   the same way.
+
+4.4 Overshoot and relaxation on a 50 nF store
+---------------------------------------------
+
+Symptom
+   With 220 uA into a 50 nF store behind the bond wire, starting from
+   1.42 V with READY up, VSTORE peaked at 1.549 V at tt and then swung by
+   28 mV peak-to-peak with a period near 60 us (current source in place of
+   the rectifier, schematic).
+
+Cause
+   Below the knee the mirror output pulled O1 up to VSTORE, about 0.35 V
+   above the level where the driver conducts. The pair moved O1 down on at
+   most 9 nA into 150 fF, so the shunt opened about 20 us after the knee,
+   fully, with its gate at VSTORE. The 5 um shunt then carried at most
+   0.44 mA, so it ran in saturation and the loop had no proportional range.
+   A smaller O1 capacitor shortened the delay (1.465 V peak with none) but
+   turned the loop into a relaxation oscillator between 0 and 0.39 mA.
+
+Fix
+   An lv diode in series with the mirror output holds O1 one diode drop
+   below VSTORE at rest, and the driver is four of these diodes, so at rest
+   it carries four times the pair's I2 and opens within about 130 mV of O1
+   travel. The gate resistor is 6 Mohm and the shunt 40 um, so the shunt
+   carries the carrier's current with its gate near 0.85 V. Two lv diodes
+   from VSTORE stop O1 two drops below VSTORE, because with the rail held
+   at 1.50 V the pair otherwise wound O1 down to 0.45 V at ff_hot and put
+   more than 1 V on the lv driver's gate. With the same current source, the
+   peak is 1.458, 1.472 and 1.461 V at tt, ss_cold and ff_hot, and the
+   swing over the last 10 us is below 0.1 mV. In the same scratch runs the
+   limiter draws 11.1 nA at 1.20 V at tt and 13.8 nA at ff_hot.
+
+4.5 Clamps on O1 that failed at the corners
+-------------------------------------------
+
+Symptom
+   Two other ways of holding O1 near the driver's threshold worked at tt
+   and failed elsewhere. lv diodes under both mirror loads turned the shunt
+   on from VSTORE = 0.85 V at ss_cold, drawing 0.08 to 2.6 mA on a slow
+   ramp to 1.46 V. An hv PMOS follower from VREF that capped O1 held VSTORE
+   at 1.25 V at ff_hot and drew 0.7 uA at 1.20 V.
+
+Cause
+   A diode under the VREF-side load takes the headroom of that branch.
+   When the branch starves, the mirror stops sourcing and the LTAP side
+   pulls O1 down, which is the shunt's on state. A cap referred to VREF
+   adds the spread of an hv and an lv threshold to the knee.
+
+Fix
+   The diode sits only in the O1 branch, under the mirror output, where
+   the headroom is not needed. Its level follows the driver because both
+   are lv PMOS at the same current density.
+
+4.6 Load switch on a fast ramp into a light load
+------------------------------------------------
+
+Symptom
+   In the design review's runs of ripple's pre-charge, with the ring on
+   VLOAD and VSTORE rising from 0 to 1 V in about 20 us, VLOAD reached 47%
+   of VSTORE at tt and 68% at ss_cold as VSTORE passed 0.40 V.
+
+Cause
+   Two couplings add. Below about 0.7 V the gate's pull-ups have no
+   headroom, and the gate followed VSTORE with only 75% of its swing at
+   ss_cold, because about a quarter of its capacitance goes to VLOAD and
+   VSS. The pass device's drain junction to its n-well (about 0.4 pF for
+   700 um) also couples VLOAD to VSTORE. With 5 pF on VLOAD this junction
+   alone gives 6 to 8%. The ring's supply carries much less than 5 pF, so
+   by estimate the junction accounts for most of the 47% at tt. This was
+   not simulated with the ring.
+
+Fix
+   A 0.5 pF MIM capacitor from the gate to VSTORE makes the gate follow
+   within 15% from 0 V. The soft-start resistor stays at 2 Mohm, so the
+   turn-on takes 1.4 to 7.1 us. The junction coupling remains, and the
+   lswramp bench holds the whole to 10% with 5 pF and no resistor.
+
+4.7 Load-switch bench with an empty store
+-----------------------------------------
+
+Symptom
+   With the soft-start resistor at 1 or 1.5 Mohm, the lsw bench at ss_cold
+   printed a rail minimum of 0.01 V for the closing onto the receiver.
+
+Cause
+   The operating point failed after gmin and source stepping. ngspice then
+   ran a transient operating point, which left the 5 nF store that is
+   charged through 1 Mohm empty, and printed no error.
+
+Fix
+   The resistor stays at 2 Mohm, where the operating point converges at
+   every corner. The bench prints the rail minimum only when the store is
+   above 1.05 V before the switch closes.
+
+4.8 Limiter settling run stalled during the hold
+------------------------------------------------
+
+Symptom
+   The limitstep run at tt stopped with "timestep too small" at 52 us,
+   during the hold at 1.42 V with the carrier off, in the inner diode of
+   the first rectifier stage's isolated well.
+
+Cause
+   The same isolated-well diode as in 1.4 and 1.13, with steps of up to
+   0.1 us while the stage nodes drift on leakage.
+
+Fix
+   The run holds its time step to at most 20 ns. The carrier already
+   keeps the step far below that, so only the hold costs more steps.
+
+4.9 Limiter not settled within 5 mV on the carrier
+--------------------------------------------------
+
+Symptom
+   In the limitstep runs at 0 dBm from 1.42 V on a 50 nF store, VSTORE
+   peaked at 1.457 V at tt and 1.471 V at ss_cold. Over the last 10 us of
+   the 30 us carrier run it still spanned 8.4 and 7.7 mV around 1.437 and
+   1.445 V, so the bench printed no settled level. With a current source in
+   place of the rectifier the same limiter settles below 0.1 mV, and the
+   carrier alone puts 1.0 mV peak-to-peak on the held rail at tt.
+
+Cause
+   Not found. The runs keep no waveform, so a slow approach (for example
+   the rectifier's stages settling from their leakage state) cannot be told
+   from a sustained swing.
+
+Fix
+   None yet. A longer run that writes VSTORE is needed, at about 58 CPU
+   minutes for 30 us of carrier.
+
+
+5 Faults met in the tester and the command testbenches
+======================================================
+
+5.1 Carrier never seen after a pause
+------------------------------------
+
+Symptom
+   With the powerup run paused at the carrier's start and resumed in
+   1 us steps, VSTORE fell on the bias for 19 to 40 us of carrier, and a
+   run that should have taken minutes ended in seconds.
+
+Cause
+   The run passed the carrier's start during a 0.5 us step and was
+   resumed with that step. 0.5 us is 450 whole periods at 900 MHz, so
+   every step landed on the sine's zero and the carrier was never seen.
+
+Fix
+   The first pause comes one step before the carrier starts, so the
+   transient meets the start as a breakpoint and takes small steps from
+   there.
+
+5.2 Enable edge stepped over after an alter
+-------------------------------------------
+
+Symptom
+   The ripple run stopped with "timestep too small" at the ring's enable,
+   after the precharge switch and the enable had been moved by alter
+   during a pause.
+
+Cause
+   ngspice sets a breakpoint at a PWL corner only when the run passes the
+   corner before it. Corners written during a pause are not breakpoints,
+   so the 100 ps enable edge fell inside a 0.5 us step.
+
+Fix
+   The precharge switch and the enable are written into the deck before
+   the run. Their times come from READY's own time at the corner, read on
+   the tester's power-up, plus 25 us for the PGOOD latency and the soft
+   start.
+
+5.3 PGOOD not cleared at 0.77 V
+-------------------------------
+
+Symptom
+   At ss, 27 C, PGOOD stayed high through a 10 us hold at 0.77 V and
+   fell only when VSTORE rose back to 0.97 V.
+
+Cause
+   The comparator stops deciding near 0.78 V at ss, 27 C, below the hv
+   cascodes' headroom, while code 31 falls only at 0.80 V at ff, 70 C.
+
+Fix
+   The tester clears at 0.80 V and, when PGOOD still reads high, at
+   0.76 V, and it fails when PGOOD stays high after both.
+
+5.4 Fuse bank that leaks into the TRIM pins
+-------------------------------------------
+
+Symptom
+   With 100 Mohm (and with 1 Gohm) from every TRIM pin to VSTORE, PGOOD
+   rose at 0.92 V on a 10 ms ramp at ff_hot (rampleak).
+
+Cause
+   The keepers hold a pin only once their inverter is powered and the pin
+   is low. On a slow ramp the leak charged the pins to VSTORE first, and
+   the keepers latched the code 31.
+
+Fix
+   Each pin has an hv pull-down gated by the inverse of READY, which
+   clears it until READY rises. The later READY (entry 2.7) makes 100 Mohm
+   pass at ff_hot.
+
+5.5 Reference settling at the powerup start
+-------------------------------------------
+
+Symptom
+   With the store precharged straight to 5 mV below the threshold, PGOOD
+   was high before the carrier started.
+
+Cause
+   READY rose while VREF was still settling, and the threshold was then
+   lower by more than the 5 mV left to the start. Once high, the
+   hysteresis held PGOOD.
+
+Fix
+   The powerup run holds the store 50 mV below the start until 100 us and
+   then raises it to the start, 2 mV below the tester's threshold.
+
+5.6 Extracted core slow and early in the whole macro
+----------------------------------------------------
+
+Symptom
+   On the first drawn core, rampup at 0.1 ms read 12.7% at tt against
+   4.3% on the schematic, and a powerup run took 23 CPU-min.
+
+Cause
+   READY had 158 fF to VSTORE against 60 fF to VSS, so it followed VSTORE
+   to 70% before the reference's inverters were powered and released
+   PGOOD's pull-down. PGOOD also had about 8 fF to nets that follow VSTORE
+   against 47 fF to VSS. On the slow ramps PGOOD chattered (entry 3.8),
+   which multiplied the time steps.
+
+Fix
+   PGOOD's MIM to VSS went from 40 to 100 fF. The redrawn core routes
+   READY, HYST and the comparator's swing nets apart (entries 2.9 and
+   3.8). rampup at 0.1 ms now reads about 5% at tt.
