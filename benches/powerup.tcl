@@ -16,8 +16,8 @@ namespace eval ::poprail::powerup {
     variable settled 0.020     ;# V, largest VSTORE - VLOAD once the switch is closed
 }
 
-# The bench first charges the store with the carrier off to 50 mV below the
-# start and holds it there until the reference has settled, because a
+# The bench first charges the store with the carrier off, in 20 us, to 50 mV
+# below the start and holds it there until the reference has settled, because a
 # reference still settling when READY rises lowers the threshold by more
 # than the few mV left to the start. It then raises the store to the start,
 # opens its switch and starts the carrier at -10 dBm. The array's NQS model cannot start
@@ -44,7 +44,7 @@ lbond    vstore store 5n
 cstore   store  storex @STORE@
 resr     storex 0 20m
 rload    vload  0 100k
-vcharge  charge 0 pwl(0 0 5u @HOLD@ @SETTLE@ @HOLD@ @RAISED@ @START@)
+vcharge  charge 0 pwl(0 0 20u @HOLD@ @SETTLE@ @HOLD@ @RAISED@ @START@)
 vopen    open   0 pwl(0 1 @OPEN@ 1 @OFF@ 0)
 scharge  charge store open 0 charger
 .model charger sw vt=0.5 vh=0.1 ron=10 roff=1e12

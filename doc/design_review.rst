@@ -167,7 +167,7 @@ The figures quoted are from the schematic unless the row says extracted.
      - Serious
      - circuits/limit.sp, an hv shunt limiter in the macro. An lv pair
        compares the ladder tap LTAP with VREF on the reference's own bias
-       sink ILIM, so its knee near 1.44 V follows the trim. READY holds it
+       sink ILIM, so its knee, near 1.45 V, follows the trim. READY holds it
        off during start-up.
      - limit (limiter_current, at most 15.0 uA net into a rail held at
        1.50 V at -10 and 0 dBm; limiter_leakage, at most 20 nA at 1.20 V),
@@ -212,7 +212,7 @@ The figures quoted are from the schematic unless the row says extracted.
        and hyst timed its latency from a threshold read on another ramp.
      - Serious
      - powerup uses a 50 nF store, holds it 50 mV low until the reference
-       has settled and starts the carrier 3 mV below the tester's
+       has settled and starts the carrier 2 mV below the tester's
        threshold, so VSTORE climbs near 0.7 mV/us. hyst times the latency
        from VTAP crossing VREF at codes 16 and 31.
      - powerup (function_typ, function), hyst
@@ -231,7 +231,8 @@ The figures quoted are from the schematic unless the row says extracted.
        load, because the pass gate lagged VSTORE.
      - Serious
      - A 0.5 pF MIM from the pass gate to VSTORE makes the gate follow
-       VSTORE from 0 V.
+       VSTORE from 0 V. What remains on VLOAD (6 to 9%) comes through the
+       pass device's drain junction, not through its gate.
      - lswramp (pgood_low_light_load, 5 pF and no resistor on VLOAD, 1 and
        20 us ramps), lsw (switch_drop, switch_leakage)
    * - C8

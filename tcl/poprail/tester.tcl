@@ -16,11 +16,11 @@ namespace eval ::poprail::tester {
     variable check    10e-6    ;# s, hold between checks of READY
     variable checks   12       ;# checks at most
     variable after    10e-6    ;# s, hold after READY
-    variable clear    0.80     ;# V, clear level, where the comparator decides at ss
-    variable deep     0.76     ;# V, second clear level, above the floor at ff, 70 C
+    variable clears   {0.88 0.80 0.76} ;# V, clear levels, tried from the top
     variable settle   10e-6    ;# s, hold at a clear level
     variable dwell    5e-6     ;# s, hold at the end of a probe
     variable fast     50e3     ;# V/s, ramp between levels
+    variable near     5e3      ;# V/s, last 20 mV before a slow ramp
     variable slow     0.5e3    ;# V/s, ramp through a threshold
     variable approach 0.010    ;# V, slow ramp below a read level
     variable open     1e12     ;# ohm, a fuse-bank output that is off
@@ -212,27 +212,35 @@ proc ::poprail::tester::run {session folder moves} {
 # Probes
 # ------------------------------------------------------------------------------
 
-# Lowers VSTORE until PGOOD reads low, as a tester clears the part: first to
-# the clear level, then, if PGOOD is still high, to the deep level. No single
-# level serves every corner, because the comparator stops deciding near
-# 0.78 V at ss, 27 C, while code 31 falls at 0.80 V at ff, 70 C. A part whose
+# Lowers VSTORE until PGOOD reads low, as a tester clears the part: to each
+# clear level in turn until PGOOD reads low. No single level serves every
+# corner and sample, because the comparator stops deciding near 0.80 V at
+# ss, 0 C, while code 31 falls only at 0.80 V at ff, 70 C. A part whose
 # PGOOD already reads low is left as it is, because its ladder already holds
 # the rising threshold.
 proc ::poprail::tester::clear {session folder} {
     variable state
-    variable clear
-    variable deep
+    variable clears
     variable fast
     if {[dict get $state($session) powered] && ![dict get $state($session) high]} {
         return
     }
-    foreach level [list $clear $deep] {
+    foreach level $clears {
         run $session $folder [list $level $fast $level settle]
         if {![dict get $state($session) high]} {
             return
         }
     }
-    error "PGOOD was still high after the clear at $deep V"
+    error "PGOOD was still high after the clear at [lindex $clears end] V"
+}
+
+# Moves that bring VSTORE to 'start' for a slow ramp. The last 20 mV are
+# taken at 5 mV/us and held for a dwell, because a 50 mV/us step into the
+# window let the reference lag and PGOOD trip 10 mV early at ss, 0 C.
+proc ::poprail::tester::approach {start} {
+    variable fast
+    variable near
+    return [list [expr {$start - 0.02}] $fast $start $near $start 0]
 }
 
 # PGOOD after a slow ramp to 'level': 1 when high, 0 when low.
@@ -241,7 +249,7 @@ proc ::poprail::tester::read {session folder level} {
     variable slow
     variable approach
     clear $session $folder
-    set moves [list [expr {$level - $approach}] $fast $level $slow $level 0]
+    set moves [concat [approach [expr {$level - $approach}]] [list $level $slow $level 0]]
     lassign [run $session $folder $moves] data ends
     set supply [::poprail::wave::column $data svstore]
     set output [::poprail::wave::column $data spgood]
@@ -257,12 +265,12 @@ proc ::poprail::tester::rising {session folder low high {rate {}}} {
         set rate $slow
     }
     clear $session $folder
-    set moves [list $low $fast $high $rate $high 0]
+    set moves [concat [approach $low] [list $high $rate $high 0]]
     lassign [run $session $folder $moves] data ends
     set times  [::poprail::wave::column $data stime]
     set supply [::poprail::wave::column $data svstore]
     set output [::poprail::wave::column $data spgood]
-    set begin [lindex $ends 0]
+    set begin [lindex $ends 2]
     if {[::poprail::wave::value_at $times $output $begin] > 0.5 * [::poprail::wave::value_at $times $supply $begin]} {
         return {}
     }

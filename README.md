@@ -11,7 +11,8 @@ VLOAD. It has no clock and no register.
  source -> coil Q = 30) -> RFP/RFN -> rect --+-- VSTORE pad ----------- 1 uF store
                                              |                          (off chip)
                                              +-- array   hv NMOS capacitors, NQS channel ESR
-                                             +-- core    vref + ladder + comp  --> PGOOD
+                                             +-- limit   hv shunt, knee near 1.44 V on a ladder tap
+                                             +-- core    vref + ladder + comp (drawn)  --> PGOOD
                                              |           TRIM[4:0] from a fuse bank on VSTORE
                                              +-- lsw     hv PMOS, READY-gated soft start
                                                    |
@@ -78,18 +79,28 @@ Rows that are not met, and parts that are not built, are listed in
 
 ## 2 Blocks
 
-The macro is built from the following hand-written SPICE subcircuits.
+The macro is built from the following hand-written SPICE subcircuits. The
+detector core is drawn by layout/core.tcl from the kit's Magic device
+generators; every other block is simulated as its schematic.
 
-| Block  | File                 | Function                                                              |
-|--------|----------------------|-----------------------------------------------------------------------|
-| rect   | circuits/rect.sp     | Four-stage cross-coupled lv rectifier, NMOS in isolated p-wells        |
-| array  | circuits/array.sp    | About 200 pF of long-gate hv NMOS capacitors, contacted on one side   |
-| vref   | circuits/vref.sp     | Subthreshold MOS reference (0.47 V), 24 nA bias sink and READY         |
-| ladder | circuits/ladder.sp   | rhigh ladder, 5-bit trim with keeper pull-downs, hysteresis segment   |
-| comp   | circuits/comp.sp     | Comparator behind hv cascodes, READY-gated PGOOD with active pull-down |
-| lsw    | circuits/lsw.sp      | 700 um hv PMOS switch, NAND of PGOOD and READY, rhigh soft start      |
-| core   | circuits/core.sp     | The detector core cell: vref, ladder and comp with their wire loads   |
-| top    | circuits/pop_rail.sp | The macro top with the ports below                                    |
+| Block  | File                 | Function                                                                 |
+|--------|----------------------|--------------------------------------------------------------------------|
+| rect   | circuits/rect.sp     | Four-stage cross-coupled lv rectifier, NMOS in isolated p-wells           |
+| array  | circuits/array.sp    | About 200 pF of long-gate hv NMOS capacitors, contacted on one side      |
+| limit  | circuits/limit.sp    | hv shunt limiter, an lv pair comparing LTAP with VREF on its own bias sink |
+| vref   | circuits/vref.sp     | Subthreshold MOS reference (0.47 V), bias sinks and READY                 |
+| ladder | circuits/ladder.sp   | rhigh ladder, 5-bit trim, TRIM keepers cleared until READY, hysteresis   |
+| comp   | circuits/comp.sp     | Comparator behind hv cascodes, READY-gated PGOOD with active pull-down    |
+| lsw    | circuits/lsw.sp      | 700 um hv PMOS switch, gate held to VSTORE by a MIM, rhigh soft start    |
+| core   | circuits/core.sp     | The drawn detector cell: vref, ladder and comp                           |
+| top    | circuits/pop_rail.sp | The macro top with the ports below                                       |
+
+The drawn core is 684 x 89 um. Its ladder is one common-centroid row of 123
+rhigh units with dummies, the comparator's input pair a common-centroid quad
+and the reference's matched pairs interdigitated. layout/rules.py measures
+LU.b and the wide-metal spacing rules on it.
+
+![drawn core](doc/core_layout.png)
 
 The macro has the following ports. Every logic level is referred to VSTORE.
 
@@ -104,21 +115,30 @@ The macro has the following ports. Every logic level is referred to VSTORE.
 
 The fuse bank that drives TRIM and its trial-code override must run from
 VSTORE, never from VLOAD, and must hold TRIM valid before VSTORE reaches
-0.9 V without PGOOD or a clock. Each TRIM input has a keeper pull-down, so an
-unsensed bank reads 00000 and PGOOD is late, never early. The testbenches
+0.9 V without PGOOD or a clock. Each TRIM input is cleared by a pull-down
+until READY and then held by a keeper, so an unsensed bank reads 00000 and
+PGOOD is late, never early. A bank that leaks 12 nA into every pin (100 Mohm
+to VSTORE) still reads 00000 at ff_hot. The testbenches
 drive TRIM through 100 kohm from VSTORE or VSS.
 
 ## 3 Sign-off
 
 `signoff` is a tool that the project needs. It is installed on the machine,
-and CI runs `signoff run` whole on each configuration in `signoff/`. Only a
-run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that every item that failed stands in `signoff/pending`.
+and CI runs `signoff run` whole on each configuration in `signoff/`:
+pop_rail.toml (kind models, every row of the specification and the project's
+own rows, with the core as its extracted layout, capacitance only) and
+core.toml (kind analog: DRC, LVS and extraction of the drawn core, its own
+rows and the planted layout fault). Only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that
+failed stands in `signoff/pending`.
 
 The production trim is the Tcl package in `tcl/poprail`, written as tester
-steps (clear PGOOD at 0.80 V, ramp at 0.5 mV/us, five reads of a binary search
-and a sixth that keeps the nearer of the two bracketing codes). The powerup,
-ripple, rampup and trim benches call it first at every corner and sample.
+steps. The part is powered once and held until READY. Each probe lowers
+VSTORE to 0.80 V (then 0.76 V if PGOOD still reads high) unless PGOOD
+already reads low, ramps at 50 mV/us to 10 mV below the read level and at
+0.5 mV/us through it. Five reads binary-search the code and a sixth keeps
+the nearer of the two bracketing codes. The powerup, ripple, rampup and
+trim testbenches call it first at every corner and sample.
 
 ## 4 Set-up and use
 
@@ -133,9 +153,15 @@ apt-get install -y tcl make patch && make main
 ```
 
 `.ci/run` calls the test command `make check`, which checks the generated ring
-netlist against its generator, runs the Tcl tests, runs `signoff run` on each
-configuration and prints `signoff/pending`. While designing, one bench at one
-corner is run with `make sim BENCH=hyst CORNER=tt`.
+netlist against its generator, runs the Tcl tests and the rule script's
+tests, draws the core, runs layout/rules.py on it, runs `signoff run` on each
+configuration and prints `signoff/pending`. It ends with its wall and CPU
+time. While designing, one bench at one corner is run with
+`make sim BENCH=hyst CORNER=tt`. Outside CI, `make offset` measures the
+comparator's offset over 40 mismatch samples a corner, `make crossings`
+runs each block's shortest testbench at the crossings of the specified
+ranges (doc/crossings.rst) and `make limitstep` runs the limiter's
+settling at 0 dBm.
 
 ## 5 Run times
 
