@@ -898,3 +898,36 @@ Fix
    PGOOD's MIM to VSS went from 40 to 100 fF. The redrawn core routes
    READY, HYST and the comparator's swing nets apart (entries 2.9 and
    3.8). rampup at 0.1 ms now reads about 5% at tt.
+
+5.7 PGOOD not cleared at ss for one mismatch sample
+---------------------------------------------------
+
+Symptom
+   In the CI run, trim sample 16 at ss_cold stopped because PGOOD stayed
+   high at code 24 through 10 us holds at 0.80 and 0.76 V (27 C, the
+   search's second read). A clear at 0.88 V did not help either.
+
+Cause
+   Code 24 falls near 0.92 V at ss. With that sample's mismatch the
+   comparator makes no decision at or below 0.88 V at ss, 27 C, so a lower
+   clear level cannot reach it.
+
+Fix
+   The tester clears from 0.88 V down and, when no level serves, cycles
+   the part's power through 0.30 V, which lets READY pull PGOOD low, and
+   holds it at 0.88 V for READY's own time at the corner. The comparator's
+   low-supply decision at ss is not changed.
+
+5.8 A new trim code with a stale PGOOD state
+--------------------------------------------
+
+Symptom
+   Two of 40 trim samples at ss_cold stopped with PGOOD high at the start
+   of the 27 C threshold ramp.
+
+Cause
+   The tester skipped the clear when the last probe had ended with PGOOD
+   low, but a new code had since moved the threshold below VSTORE.
+
+Fix
+   Setting a code marks PGOOD as high, so the next probe clears the part.

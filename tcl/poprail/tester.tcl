@@ -17,6 +17,7 @@ namespace eval ::poprail::tester {
     variable checks   12       ;# checks at most
     variable after    10e-6    ;# s, hold after READY
     variable clears   {0.88 0.80 0.76} ;# V, clear levels, tried from the top
+    variable off      0.30     ;# V, power-cycle level when no clear level serves
     variable settle   10e-6    ;# s, hold at a clear level
     variable dwell    5e-6     ;# s, hold at the end of a probe
     variable fast     50e3     ;# V/s, ramp between levels
@@ -52,7 +53,10 @@ proc ::poprail::tester::call {session folder operation args} {
     }
 }
 
+# A new code can put the threshold below the level that the part stands at,
+# so PGOOD is taken as high until the next clear.
 proc ::poprail::tester::code {session value} {
+    variable state
     variable open
     variable drive
     if {![string is integer -strict $value] || $value < 0 || $value > 31} {
@@ -63,6 +67,7 @@ proc ::poprail::tester::code {session value} {
         ::poprail::spice::send $session "alter @rtrim${bit}h\[resistance\] = [expr {$high ? $drive : $open}]"
         ::poprail::spice::send $session "alter @rtrim${bit}l\[resistance\] = [expr {$high ? $open : $drive}]"
     }
+    dict set state($session) high 1
 }
 
 # The device models take their temperature when a transient starts, so a new
@@ -213,7 +218,8 @@ proc ::poprail::tester::run {session folder moves} {
 # ------------------------------------------------------------------------------
 
 # Lowers VSTORE until PGOOD reads low, as a tester clears the part: to each
-# clear level in turn until PGOOD reads low. No single level serves every
+# clear level in turn until PGOOD reads low, and as a last resort through a
+# power cycle. No single level serves every
 # corner and sample, because the comparator stops deciding near 0.80 V at
 # ss, 0 C, while code 31 falls only at 0.80 V at ff, 70 C. A part whose
 # PGOOD already reads low is left as it is, because its ladder already holds
@@ -222,6 +228,9 @@ proc ::poprail::tester::clear {session folder} {
     variable state
     variable clears
     variable fast
+    variable off
+    variable settle
+    variable after
     if {[dict get $state($session) powered] && ![dict get $state($session) high]} {
         return
     }
@@ -231,7 +240,20 @@ proc ::poprail::tester::clear {session folder} {
             return
         }
     }
-    error "PGOOD was still high after the clear at [lindex $clears end] V"
+
+    # power cycle: READY falls and pulls PGOOD low, then the part comes up
+    # at the top clear level, which lies below the threshold, and is held
+    # for READY's own time at this corner
+    set top [lindex $clears 0]
+    set moves [list $off $fast $off settle $top $fast]
+    set hold [expr {[dict get $state($session) ready] + $after}]
+    for {set time 0.0} {$time < $hold} {set time [expr {$time + $settle}]} {
+        lappend moves $top settle
+    }
+    run $session $folder $moves
+    if {[dict get $state($session) high]} {
+        error "PGOOD was still high after the clear at [lindex $clears end] V and a power cycle"
+    }
 }
 
 # Moves that bring VSTORE to 'start' for a slow ramp. The last 20 mV are
