@@ -250,8 +250,10 @@ The figures quoted are from the schematic unless the row says extracted.
      - The tester cleared PGOOD at 0.80 V, which is not below code 31's
        falling threshold at ff_hot.
      - Minor
-     - No single level serves every corner, because the comparator stops
-       deciding near 0.78 V at ss, 27 C. The tester lowers VSTORE to
-       0.80 V and, if PGOOD still reads high, to 0.76 V, above the
-       detector's floor at every corner, and fails when PGOOD stays high.
+     - No single level serves every corner and sample, because the
+       comparator stops deciding below about 0.8 to 0.9 V at ss, 27 C,
+       while code 31 falls at 0.80 V at ff_hot. The tester lowers VSTORE to
+       0.88, 0.80 and 0.76 V in turn until PGOOD reads low, and as a last
+       resort cycles the part's power through 0.30 V. It fails when PGOOD
+       stays high after all of them.
      - trim, and every testbench that trims first
