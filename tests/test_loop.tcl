@@ -110,11 +110,11 @@ test kick-order {a window that ends before the kick fails} -body {
 set cases [file join [file dirname [file normalize [info script]]] cases]
 
 test nodesets-known {node voltages at the last point, without model nodes or currents} -body {
-    ::poprail::loop::nodesets [file join $cases loop_settle.raw]
+    ::poprail::loop::nodesets [file join $cases loop_settle_raw.txt]
 } -result ".nodeset v(vstore)=1.500000000000000e+00\n.nodeset v(xcore.xvref_a)=4.614199444600000e-01"
 
 test nodesets-short {a raw file with fewer values than its points fails} -body {
-    ::poprail::loop::nodesets [file join $cases loop_settle_short.raw]
+    ::poprail::loop::nodesets [file join $cases loop_settle_short_raw.txt]
 } -returnCodes error -match glob -result {*holds 12 values, not 3 points of 5}
 
 test nodesets-wave {a wrdata file is no raw file} -body {
@@ -122,7 +122,7 @@ test nodesets-wave {a wrdata file is no raw file} -body {
 } -returnCodes error -match glob -result {*is not an ASCII raw file*}
 
 test nodesets-missing {a missing raw file fails} -body {
-    ::poprail::loop::nodesets [file join $cases nokit.raw]
+    ::poprail::loop::nodesets [file join $cases missing_settle_raw.txt]
 } -returnCodes error -match glob -result {no raw file *}
 
 cleanupTests
