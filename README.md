@@ -21,58 +21,70 @@ VLOAD. It has no clock and no register.
 
 ## 1 Results
 
-The table below gives the figures of the first schematic cut. Every figure
-comes from a schematic simulation (no layout is drawn yet, and no model
-exists yet) and names the corner and the run that made it. All figures
-below come from one run: CI of 2026-12-25 (`.ci/run`, that is `make check`, on a clean clone,
-signoff 1.6c, 01:32 to 02:07 UTC). "Where" is the corner (tt, ss_cold,
-ff_hot) and, for mismatch rows, the sample; the source of every figure is
-the schematic.
+The table below gives every row of the specification and the project's own
+rows with the worst figure over tt, ss_cold and ff_hot (and over 40
+mismatch samples where the row has them). All figures come from one run:
+CI of 2026-12-25 (`.ci/run`, that is `make check`, on a clean clone of
+commit 76bb521, signoff 1.6c, 08:53 to 09:26 UTC). The detector core is
+simulated as its extracted layout (capacitance only) wherever a testbench
+holds it; the rectifier, array, limiter and load switch are simulated as
+their schematics. "ext" marks a figure whose testbench holds the extracted
+core, "sch" one that holds schematics only. No figure comes from a model,
+because the model is not built yet.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |-----|-------|--------------|-------|--------|--------|
-| function_typ | 1.07 to 1.13 V | 1.1258 V | tt | schematic | met |
-| function | at least 1 V | 1.156 V | ss_cold | schematic | met |
-| ripple | at most 15 mV | 1.3093 mV | ff_hot | schematic | met |
-| pgood_steady | at most 0 edges | 0 edges | all three | schematic | met |
-| model_agreement | at most 5 % | none | - | model, not built | not measured (pending) |
-| delivered_current | at least 13 uA | 31.588 uA | ss_cold | schematic | met |
-| efficiency | at least 18 % | 44.113 % | tt | schematic | met (stretch row) |
-| threshold_trimmed | at most 30 mV | 7.8617 mV | ss_cold sample 34 | schematic | met |
-| threshold_trimmed_tight | at most 15 mV | 7.8617 mV | ss_cold sample 34 | schematic | met (stretch row) |
-| trim_range | at least 1 code | 11 codes | ss_cold sample 27 | schematic | met |
-| untrimmed_threshold | no limit | 1.0862 V | tt, 3 sigma of 40 samples | schematic | measured (stretch row) |
-| pgood_low_rising | at most 10 % | 4.4596 % | ss_cold, 0.1 ms ramp | schematic | met |
-| hysteresis | at least 60 mV | 126.98 mV | ff_hot | schematic | met |
-| startup | at most 50 us | 36.811 us | ss_cold | schematic | met |
-| stability | at most 20 us | 0 us | all three | schematic | met |
-| quiescent_current | at most 1 uA | 0.24813 uA | tt | schematic | met |
-| pgood_low_slow_charge (project) | at most 10 % | 0.070255 % | ss_cold, 60 ms ramp | schematic | met |
-| pgood_low_falling (project) | at most 10 % | 0.049325 % | ff_hot | schematic | met |
-| detector_floor (project) | at most 0.80 V | 0.74094 V | ff_hot | schematic | met |
-| reference_drift (project) | at most 100 ppm/K | 30.412 ppm/K | ff_hot | schematic | met |
-| array_model (project) | at most 20 % | 7.2295 % | ff_hot | schematic | met |
-| switch_drop (project) | at most 10 mV | 9.422 mV | ss_cold | schematic | met |
-| switch_leakage (project) | at most 50 nA | 2.6327 nA | ff_hot | schematic | met |
+| function_typ | 1.07 to 1.13 V | 1.0996 V | tt | ext | met |
+| function | at least 1 V | 1.0831 V | ff_hot | ext | met |
+| ripple | at most 15 mV | 1.3082 mV | ff_hot | ext | met |
+| pgood_steady | at most 0 edges | 0 edges | all three | ext | met |
+| model_agreement | at most 5 % | none | - | model not built | open (pending) |
+| delivered_current | at least 13 uA | 31.588 uA | ss_cold | sch | met |
+| efficiency | at least 18 % | 44.113 % | tt | sch | met (stretch row) |
+| threshold_trimmed | at most 30 mV | 7.2977 mV | ss_cold sample 26 | ext | met |
+| threshold_trimmed_tight | at most 15 mV | 7.2977 mV | ss_cold sample 26 | ext | met (stretch row) |
+| trim_range | at least 1 code | 11 codes | ss_cold sample 32 | ext | met |
+| untrimmed_threshold | no limit | 1.0862 V | tt, 3 sigma of 40 samples | ext | measured (stretch row) |
+| pgood_low_rising | at most 10 % | 5.9314 % | tt, 0.1 ms ramp | ext | met |
+| hysteresis | at least 60 mV | 121.32 mV | ff_hot | ext | met |
+| startup | at most 50 us | 47.467 us | ss_cold | ext | met |
+| stability | at most 20 us | 4.3347 us | ss_cold | ext | met |
+| quiescent_current | at most 1 uA | 0.35351 uA | tt | ext | met |
+| pgood_low_slow_charge (project) | at most 10 % | 0.65422 % | ss_cold, 60 ms ramp | ext | met |
+| pgood_low_leaky_fuse (project) | at most 10 % | 0.22273 % | ff_hot, 0.1 ms ramp | ext | met |
+| pgood_low_falling (project) | at most 10 % | 0.049327 % | ff_hot | ext | met |
+| detector_floor (project) | at most 0.80 V | 0.75517 V | ff_hot | ext | met |
+| reference_drift (project) | at most 100 ppm/K | 30.413 ppm/K | ff_hot | ext | met |
+| array_model (project) | at most 20 % | 7.2295 % | ff_hot | sch | met |
+| comparator_margin (project) | at least 18.5 mV | 98.393 mV | ff_hot | ext | met |
+| limiter_current (project) | at most 15 uA | -2838.2 uA | ss_cold | ext | met |
+| limiter_leakage (project) | at most 20 nA | 13.816 nA | ff_hot | ext | met |
+| pgood_low_light_load (project) | at most 10 % | 8.6016 % | ff_hot, 20 us ramp | ext | met |
+| switch_drop (project) | at most 10 mV | 9.422 mV | ss_cold | sch | met |
+| switch_leakage (project) | at most 50 nA | 2.6327 nA | ff_hot | sch | met |
+| lv_rating (project) | at most 1.32 V | 1.2116 V | ss_cold | ext | met |
+| reference_loop_gain (project) | at least 6 dB | 8.6647 dB | ff_hot | ext | met |
+| reference_kick_overshoot (project) | at most 20 % | 0.097623 % | ff_hot | ext | met |
+| reference_kick_settling (project) | at most 10 us | 5.5572 us | ss_cold | ext | met |
+| hysteresis_core (core.toml) | at least 60 mV | met at all three | - | ext | met |
+| pgood_single_edge (core.toml) | at most 1 edge | met at all three | - | ext | met |
 
-Notes on the table, from the same run:
+Notes on the table, from the same run unless named:
 
-- The specification holds threshold_trimmed, hysteresis, pgood_low_rising
-  and quiescent_current to the extracted core. No layout is drawn yet, so
-  these rows are judged on the schematic; the drawn core stands in
-  `signoff/pending`.
-- stability is 0 us because VREF never leaves its 1% band after the 100 mV
-  step of VSTORE (refstep).
-- The trimmed codes over the 120 samples are 15 to 19 at tt, 17 to 20 at
-  ss_cold and 12 to 16 at ff_hot; untrimmed thresholds at code 16 span
-  1.056 to 1.154 V over the three corners (3 sigma).
-- PGOOD rises at 1.1258 V at tt in the whole macro, 25.8 mV above the trim
-  target, because VSTORE climbs at about 5 mV/us on the 5 nF bench store and
-  the detector's latency is 2.86 us at tt (hyst). On the tester's slow ramp
-  the same trimmed detector (code 17) rose at 1.0999 V in that run: powerup
-  started 25 mV below it, at 1.0749 V.
-- The ripple run's smallest comparator input margin (margin_mv) is
-  103.9 mV at tt, 104.8 mV at ss_cold and 99.0 mV at ff_hot.
+- The drawn core passes DRC in the kit's deck and matches LVS, and the
+  project's rule script (LU.b and the wide-metal spacing rules) finds no
+  violation on it. The comparator fault, drawn again into the layout, is
+  caught on the hysteresis row, and the layout fault is caught by LVS.
+- limiter_current is negative because above its knee the limiter sinks
+  more than the carrier delivers into a rail held at 1.50 V.
+- The trimmed codes over the 120 samples span 14 at ff_hot to 20 at
+  ss_cold. powerup started the carrier 2 mV below the tester's threshold
+  and ran it for 6.5 us at tt, 10.0 us at ss_cold and 5.0 us at ff_hot.
+- The comparator's input offset is 2.06 mV sigma at worst (ss_cold, 40
+  samples, `make offset`, schematic), and comparator_margin holds three
+  times its 3 sigma.
+- Each block's shortest testbench meets its rows at the crossings of the
+  specified ranges (doc/crossings.rst, `make crossings` of 2026-12-25).
 
 Rows that are not met, and parts that are not built, are listed in
 `signoff/pending`, which CI prints.
@@ -166,25 +178,25 @@ settling at 0 dBm.
 
 ## 5 Run times
 
-Times of the CI run of 2026-12-25 (`.ci/run` on a clean clone, 8 cores,
-all eight busy) and of single runs at tt made the same day with only two
-runs on the machine. Each time is read from the run folders' file times or
-from `/usr/bin/time`.
+The CI run of 2026-12-25 above took 33.0 min on 8 cores and 219.6 CPU-min
+(13110 s user and 67 s system, from `time` around `make check` in
+`.ci/run`). That is over the 150 CPU-min budget, so a machine of 2 cores
+would need about 110 min, and ci_time stands in `signoff/pending`. The
+table gives the time that each testbench's runs took in that run, read from
+their folders' file times while all eight cores were busy, so each figure is
+wall time under load, near its CPU time.
 
-| Run                               | Time                                  | Budget (architecture)    |
-|-----------------------------------|---------------------------------------|--------------------------|
-| whole CI (`.ci/run`)              | 34.7 min wall, 261 CPU-min            | 30 min on 8 cores (aim)  |
-| powerup, tt, alone (`make main`)  | 21.3 min (1276 s user)                | 15 min                   |
-| ripple, tt, alone                 | 17.7 min (1064 s user)                | 15 min                   |
-| powerup in CI, tt / ss_cold / ff_hot | 22.7 / 23.1 / 21.6 min             | 15 min                   |
-| ripple in CI, tt / ss_cold / ff_hot  | 18.6 / 15.4 / 21.2 min             | 15 min                   |
-| trim in CI, one sample            | 57 s on average, 74 s at most (120 samples) | 30 s               |
-| rampup in CI, 0.1 ms / 10 and 60 ms ramps | up to 4.9 min / 1.3 to 1.5 min | 1 min                    |
-| every other bench in CI           | under 25 s a run                      | 30 s to 1 min            |
+| Testbench | Runs | Time in CI, all runs | Longest run | Budget of one run |
+|-----------|------|----------------------|-------------|-------------------|
+| ripple    | 3    | 67.3 min             | 25.7 min    | 12 min            |
+| powerup   | 3    | 57.7 min             | 26.4 min    | 15 min            |
+| trim      | 120  | 54.8 min             | 0.6 min     | 20 s (schematic core) |
+| limit     | 3    | 22.6 min             | 7.6 min     | 1 min             |
+| rampup    | 9    | 5.1 min              | 0.8 min     | 1.5 min           |
+| every other testbench | 39 | 12.2 min      | 1.1 min       | 30 s to 1 min   |
 
-The whole CI, the powerup and ripple runs, the trim samples and the
-rampup runs are over their budgets; they stand in `signoff/pending`
-(ci_time, run_budgets). Each powerup, ripple and rampup run includes its
-own trim search of about 35 s. With the carrier on, powerup takes about 35
-time steps a carrier cycle under the sign-off's relative tolerance of 1e-4.
-
+Run alone at tt on the extracted core, powerup took 17.0 CPU-min, ripple
+18.8 CPU-min and a trim sample 26 s (signoff sim of 2026-12-25). The carrier
+takes about 35 time steps a cycle and the running ring about 60000 steps in
+its 0.4 us, and the tester's slow ramps through the comparator's edges need
+the tightened truncation tolerance (see the attempts on time-step stalls).
