@@ -29,4 +29,8 @@ Run
    rampdown at ff_hot, 2026-12-25, schematic.
 
 Result
-   Kept. The budget of 2 us (4 us at ss, 0 C) is met at both corners run.
+   Kept. The budget of 2 us (4 us at ss, 0 C) is met on the schematic at
+   both corners run. On the drawn core the wiring adds capacitance to the
+   comparator's nodes, and the CI run of 2026-12-25 (hyst, extracted core)
+   gives 2.14 us at tt, 2.46 us at ss_cold and 1.76 us at ff_hot, so tt is
+   still over the budget.
