@@ -110,21 +110,6 @@ proc ::poprail::bench::macro_session {name title body} {
     return [session $name $title $includes $body]
 }
 
-# Rectifier stage nodes at their settled levels for a rail at 'supply', so a
-# run with the carrier on need not charge them from 0 V.
-proc ::poprail::bench::rect_ic {supply} {
-    set stage [expr {$supply / 4.0}]
-    set lines {}
-    foreach index {1 2 3} {
-        lappend lines [format ".ic v(xdut.xrect.v%d)=%.4f" $index [expr {$index * $stage}]]
-    }
-    foreach index {1 2 3 4} {
-        lappend lines [format ".ic v(xdut.xrect.a%d)=%.4f v(xdut.xrect.b%d)=%.4f" \
-            $index [expr {$index * $stage}] $index [expr {($index - 1) * $stage}]]
-    }
-    return [join $lines \n]
-}
-
 # ------------------------------------------------------------------------------
 # Trimmed part
 # ------------------------------------------------------------------------------
