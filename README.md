@@ -11,7 +11,7 @@ VLOAD. It has no clock and no register.
  source -> coil Q = 30) -> RFP/RFN -> rect --+-- VSTORE pad ----------- 1 uF store
                                              |                          (off chip)
                                              +-- array   hv NMOS capacitors, NQS channel ESR
-                                             +-- limit   hv shunt, knee near 1.44 V on a ladder tap
+                                             +-- limit   hv shunt, knee near 1.45 V on a ladder tap
                                              +-- core    vref + ladder + comp (drawn)  --> PGOOD
                                              |           TRIM[4:0] from a fuse bank on VSTORE
                                              +-- lsw     hv PMOS, READY-gated soft start
@@ -149,14 +149,15 @@ steps. The part is powered once and held until READY. Each probe lowers
 VSTORE to 0.88, 0.80 and 0.76 V in turn until PGOOD reads low (a power
 cycle is the last resort), unless PGOOD already reads low at an unchanged
 code. It then ramps at 50 mV/us and, for the last 20 mV, at 5 mV/us to
-10 mV below the read level, and at 0.5 mV/us through it. Five reads binary-search the code and a sixth keeps
-the nearer of the two bracketing codes. The powerup, ripple, rampup and
+10 mV below the read level, and at 0.5 mV/us through it. Five reads
+binary-search the code and a sixth keeps the nearer of the two bracketing
+codes. The powerup, ripple, rampup and
 trim testbenches call it first at every corner and sample.
 
 ## 4 Set-up and use
 
-Two commands do all the set-up on a fresh machine that has ngspice, the IHP
-SG13G2 kit under `PDK_ROOT` and signoff installed. The first runs the main
+Two commands do all the set-up on a fresh machine that has ngspice, Magic,
+Netgen, KLayout, the IHP SG13G2 kit under `PDK_ROOT` and signoff installed. The first runs the main
 job, the whole macro at typical charged through its threshold by the carrier.
 The second installs the remaining packages and passes the tests.
 
