@@ -181,8 +181,11 @@ settling at 0 dBm.
 
 The CI run of 2026-12-25 above took 33.0 min on 8 cores and 219.6 CPU-min
 (13110 s user and 67 s system, from `time` around `make check` in
-`.ci/run`). That is over the 150 CPU-min budget, so a machine of 2 cores
-would need about 110 min, and ci_time stands in `signoff/pending`. The
+`.ci/run`). A second CI run, on commit b2f1a09 (documents, a renamed test
+case and an unused Tcl step removed), passed the same way in 38.3 min and
+255.9 CPU-min (15275 s user, 78 s system). Both are over the 150 CPU-min
+budget, so a machine of 2 cores would need 110 to 128 min, and ci_time
+stands in `signoff/pending`. The
 table gives the time that each testbench's runs took in that run, read from
 their folders' file times while all eight cores were busy, so each figure is
 wall time under load, near its CPU time.
