@@ -29,8 +29,8 @@ xc_hold gate   VSTORE cap_cmim w=18.3u l=18.3u                                  
 * The gate is discharged through rhigh instead of a current source, so the
 * driver needs no bias. The RC with the gate sets the turn-on time.
 xr_soft gate   soft   VSS    rhigh w=0.5u l=708.4u                                                   ; about 2 Mohm, ton 1.4 to 7 us
-xm_dng  soft   PGOOD  mid    VSS    sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm_dnr  mid    READY  VSS    VSS    sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_dng  soft   PGOOD  mid    VSS    sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; far below 2 Mohm when on
+xm_dnr  mid    READY  VSS    VSS    sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; matches xm_dng
 
 * ------------------------------------------------------------------------------
 * Wire loads
