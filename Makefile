@@ -8,17 +8,17 @@ CORNER  ?= tt
 BENCH   ?= powerup
 CORES   ?= $(shell nproc)
 
-.PHONY: all main sim offset crossings limitstep netlists layout rules test signoff pending check clean
+.PHONY: all main sim offset crossings limitstep netlists layout model rules test signoff pending check clean
 
 all: check
 
 # ------------------------------------------------------------------------------
 # Main job: the whole macro at typical
 # ------------------------------------------------------------------------------
-main: netlists layout
+main: netlists layout model
 	signoff sim signoff/pop_rail.toml powerup --corner tt --out build/main
 
-sim: netlists layout
+sim: netlists layout model
 	signoff sim signoff/pop_rail.toml $(BENCH) --corner $(CORNER) --out build/sim/$(BENCH)_$(CORNER)
 
 # The comparator's input offset over 40 mismatch samples at each corner. Its
@@ -64,13 +64,23 @@ rules: layout
 	$(PYTHON) layout/rules.py build/layout/core.gds
 
 # ------------------------------------------------------------------------------
+# Verilog-A model
+# ------------------------------------------------------------------------------
+# The model bench loads the compiled model from build/model.
+model: build/model/pop_rail.osdi
+
+build/model/pop_rail.osdi: model/pop_rail.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 # The rule tests run KLayout's Python, as layout/rules.py does.
 test:
 	PYTHON_EXE=$(PYTHON) tclsh tests/all.tcl
 
-signoff: netlists layout
+signoff: netlists layout model
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config -j $(CORES) || status=1; \
 	done; exit $$status

@@ -931,3 +931,90 @@ Cause
 
 Fix
    Setting a code marks PGOOD as high, so the next probe clears the part.
+
+6 Faults met in the model and its testbench
+===========================================
+
+6.1 Rectifier runs that read no current at 1.20 V
+-------------------------------------------------
+
+Symptom
+   The model testbench's first rectifier runs gave 35 to 38 uA into 0.2 to
+   0.9 V but a few nA of reverse current into 1.2 to 1.7 V at tt.
+
+Cause
+   The runs started with uic, so only the stage nodes named in .ic were set
+   and the match, the isolation wells and the outer nodes started at 0 V.
+   From 1.2 V up, the stage latches settled in the wrong state.
+
+Fix
+   The runs start from an operating point with the stage nodes in .ic, as
+   the rect testbench does. The current into 1.20 V then equals the rect
+   testbench's figure (36.77 against 36.76 uA at tt).
+
+6.2 Operating point of the model returned NaN
+---------------------------------------------
+
+Symptom
+   The first compiled model gave NaN on every node at the operating point
+   of the charge deck.
+
+Cause
+   The limiter's logistic was written with exp(-(v - vknee) / vwidth), which
+   overflows during gmin stepping, where v is far below the knee.
+
+Fix
+   The logistic is written with tanh, which is bounded.
+
+6.3 Limiter fit levels fixed at 1.40, 1.45 and 1.50 V
+-----------------------------------------------------
+
+Symptom
+   The fit stopped at ff_hot because no logistic passed through the
+   limiter's currents (33 nA, 110 nA and 1.52 mA).
+
+Cause
+   The knee lies near 1.436 V at tt and near 1.48 V at ff_hot. At ff_hot
+   the first two levels were still in the leakage below the knee, where the
+   current rises more slowly than an exponential.
+
+Fix
+   The limiter is ramped from 1.30 to 1.50 V at 1 mV/us, and the fit takes
+   three levels 10 mV apart around the level where it sinks 20 uA, the
+   current that it takes when the rail settles at -10 dBm.
+
+6.4 Planted rectifier slips that stalled the time step
+------------------------------------------------------
+
+Symptom
+   With the last stage's coupling capacitors at 20 fF or 0.2 pF, the rect
+   testbench stopped with 'timestep too small' at tt and ss_cold, so a
+   fault would have been caught by a failed run and not by a figure.
+
+Cause
+   The last stage's nodes are then held mainly by the cross-coupled pair's
+   own capacitance, a few fF, against a stage that swings by the rail.
+
+Fix
+   The planted slip draws every coupling capacitor 8.1 um square (0.1 pF)
+   in place of 36.5 um (2 pF). The rectifier then runs cleanly and delivers
+   1.7 uA into 1.20 V at ss_cold. Slips that delivered more than 13 uA
+   (every coupling capacitor at 0.2 pF: 18.9 uA, the first stage's NMOS at
+   1.3 um: 31.6 uA) would not fail the row and were not used.
+
+6.5 Faulty part that never settled
+----------------------------------
+
+Symptom
+   With the planted rectifier slip, the model testbench stopped because the
+   model's PGOOD did not rise within 1 s.
+
+Cause
+   The testbench waited for PGOOD before testing for a settled rail, and a
+   rectifier of 1.7 uA charges the 1 uF store through 1.1 V in about 0.7 s.
+
+Fix
+   The charge runs until the rail is flat over 20 ms (within 1 mV), for up
+   to 5 s, whether or not PGOOD has risen. A part whose PGOOD never rises
+   prints no t_pgood_ms and 0 edges, and its delivered current still fails
+   the row on the model's current.
