@@ -57,8 +57,8 @@ vhold  vstore 0 @LEVEL@
     # the two halves of the last 100 ns must agree within 2%
     set times [::poprail::wave::column $data time]
     set current [::poprail::wave::column $data vhold#branch]
-    set first  [expr {[::poprail::wave::mean $times $current 200e-9 250e-9]}]
-    set second [expr {[::poprail::wave::mean $times $current 250e-9 300e-9]}]
+    set first  [::poprail::wave::mean $times $current 200e-9 250e-9]
+    set second [::poprail::wave::mean $times $current 250e-9 300e-9]
     if {abs($first - $second) > 0.02 * abs($second)} {
         error "rectifier into $level V not settled: [expr {1e6 * $first}] and [expr {1e6 * $second}] uA"
     }
@@ -74,7 +74,9 @@ vhold  vstore 0 @LEVEL@
 # limiter's knee, a slow fall through the falling threshold and a faster
 # rise through the rising one. The limiter and a second load switch, loaded
 # to about 200 uA, have their own supply sources, so the rest is the idle
-# current.
+# current. A single switch with the resistor on VLOAD stalled the time step
+# 1 ns into the run at tt, so the second switch stays, and PGOOD drives two
+# switch gates here in place of one.
 proc ::poprail::modelbench::blocks {code rising} {
     variable rise
     variable fall

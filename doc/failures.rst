@@ -1018,3 +1018,19 @@ Fix
    to 5 s, whether or not PGOOD has risen. A part whose PGOOD never rises
    prints no t_pgood_ms and 0 edges, and its delivered current still fails
    the row on the model's current.
+
+6.6 Block run that stalled with the switch loaded
+-------------------------------------------------
+
+Symptom
+   With the 6 kohm load moved onto the macro's own switch, in place of a
+   second switch on its own supply source, the block run stopped at 1 ns
+   with 'timestep too small' on a ladder node of the extracted core at tt.
+
+Cause
+   Not isolated. It belongs to the time-step stalls of the detector and
+   whole-macro transients that stand open in the pending list.
+
+Fix
+   The second switch stays. PGOOD then drives two switch gates in the block
+   run, which slows its edge a little and lengthens the fitted delay.
