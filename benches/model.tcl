@@ -125,26 +125,20 @@ rload2   vload2 0 6k
 
 # Capacitance of the array at 1.20 V from its admittance at 1 MHz, and its
 # series resistance at the resonance of that capacitance with the 5 nH bond
-# wire.
+# wire. The source current flows out of the array, so the admittance is its
+# negative.
 proc ::poprail::modelbench::array {} {
     set body {
 vport  port 0 dc 1.2 ac 1
 xarray port 0 array
 }
     set session [::poprail::bench::session array "array admittance at 1.20 V" {} $body]
-    set admittance [admittance $session 1e6]
-    set cap [expr {-[lindex $admittance 1] / (2 * acos(-1) * 1e6)}]
-    if {!($cap > 0)} {
-        error "the array shows no capacitance at 1 MHz ($admittance)"
-    }
+    lassign [admittance $session 1e6] real imaginary
+    set cap [lindex [::poprail::model::series 1e6 [expr {-$real}] [expr {-$imaginary}]] 0]
     set resonance [expr {1 / (2 * acos(-1) * sqrt(5e-9 * $cap))}]
     lassign [admittance $session $resonance] real imaginary
     ::poprail::spice::stop $session
-
-    # the source current flows out of the array, so the admittance is its negative
-    set conductance [expr {-$real}]
-    set susceptance [expr {-$imaginary}]
-    set esr [expr {$conductance / ($conductance ** 2 + $susceptance ** 2)}]
+    set esr [lindex [::poprail::model::series $resonance [expr {-$real}] [expr {-$imaginary}]] 1]
     return [list $cap $esr $resonance]
 }
 
@@ -160,66 +154,16 @@ proc ::poprail::modelbench::admittance {session frequency} {
     return [list $real $imaginary]
 }
 
-# Figures of the block run: the limiter's current at three levels, the
-# idle current at 1.20 V, the switch conductance, the falling threshold and
-# the delay of PGOOD behind the rising threshold.
+# Figures of the block run, from the hold at 1.20 V, the ramp through the
+# limiter's knee and the two threshold ramps.
 proc ::poprail::modelbench::reduce {data rising} {
     variable sink
     variable spacing
     variable sweep
     variable rise
-    set times   [::poprail::wave::column $data time]
-    set supply  [::poprail::wave::column $data v(vstore)]
-    set share   [::poprail::wave::ratio [::poprail::wave::column $data v(pgood)] $supply]
-    set total   [::poprail::wave::column $data vsupply#branch]
-    set limiter [::poprail::wave::column $data vlimit#branch]
-    set switch  [::poprail::wave::column $data vswitch#branch]
-    set load    [::poprail::wave::column $data v(vload2)]
-
-    # Three levels around the one where the limiter sinks the current that
-    # it takes when the rail settles at -10 dBm, read on the slow ramp.
-    set start 160e-6
-    set end   [expr {$start + 0.20 / $sweep}]
-    set middle [::poprail::wave::crossing $times $limiter $sink rise $start]
-    if {$middle eq {} || $middle > $end} {
-        error "the limiter's current did not reach [expr {1e6 * $sink}] uA on the ramp to 1.50 V"
-    }
-    set centre [::poprail::wave::value_at $times $supply $middle]
-    set points {}
-    foreach level [list [expr {$centre - $spacing}] $centre [expr {$centre + $spacing}]] {
-        set at [::poprail::wave::crossing $times $supply $level rise $start]
-        if {$at eq {} || $at > $end} {
-            error "the ramp did not reach $level V"
-        }
-        lappend points [list $level [::poprail::wave::value_at $times $limiter $at]]
-    }
-
-    if {[::poprail::wave::value_at $times $share 140e-6] < 0.9} {
-        error "PGOOD is low at 1.20 V"
-    }
-    set idle [expr {-[::poprail::wave::mean $times $total 130e-6 150e-6]
-        - [::poprail::wave::mean $times $switch 130e-6 150e-6]}]
-    set drop [expr {[::poprail::wave::mean $times $supply 130e-6 150e-6]
-        - [::poprail::wave::mean $times $load 130e-6 150e-6]}]
-    if {!($drop > 0)} {
-        error "the loaded switch shows no drop ($drop V)"
-    }
-    set gon [expr {[::poprail::wave::mean $times $switch 130e-6 150e-6] / $drop}]
-
-    set down [::poprail::wave::crossing $times $share 0.5 fall $end]
-    if {$down eq {}} {
-        error "PGOOD did not fall on the slow ramp"
-    }
-    set vfall [::poprail::wave::value_at $times $supply $down]
-    set up [::poprail::wave::crossing $times $share 0.5 rise $down]
-    if {$up eq {}} {
-        error "PGOOD did not rise on the fast ramp"
-    }
-    set delay [expr {([::poprail::wave::value_at $times $supply $up] - $rising) / $rise}]
-    if {!($delay > 0)} {
-        error "PGOOD rose [expr {-1e3 * $delay * $rise}] mV below the rising threshold on the fast ramp"
-    }
-    return [dict create limiter $points idle $idle gon $gon vfall $vfall delay $delay]
+    set settings [dict create sink $sink spacing $spacing hold {130e-6 150e-6} \
+        ramp [list 160e-6 [expr {160e-6 + 0.20 / $sweep}]] rise $rise]
+    return [::poprail::model::block_figures $data $rising $settings]
 }
 
 # ------------------------------------------------------------------------------

@@ -123,6 +123,109 @@ test settled-short {a waveform shorter than the window fails} -body {
 } -returnCodes error -match glob -result {*shorter than the window*}
 
 # ------------------------------------------------------------------------------
+# Block run
+# ------------------------------------------------------------------------------
+
+# A block run of known figures: 0.4 uA idle and 200 uA through a switch with
+# a 5 mV drop (40 mS) on a 20 us hold at 1.20 V, a limiter of 2 mA, knee
+# 1.44 V and width 2 mV on a 1 mV/us ramp from 1.30 to 1.50 V, PGOOD falling
+# at 0.97 V on a 1 mV/us fall and rising 2 us after VSTORE passes 1.10 V on a
+# 10 mV/us rise.
+proc block_run {} {
+    set columns {time v(vstore) v(pgood) v(vload2) vsupply#branch vlimit#branch vswitch#branch}
+    set data [dict create]
+    foreach name $columns {
+        dict set data $name {}
+    }
+    set pgood 1
+    set step 0.1e-6
+    for {set i 0} {$i <= 6200} {incr i} {
+        set t [expr {$i * $step}]
+        if {$t <= 150e-6} {
+            set v 1.2
+        } elseif {$t <= 160e-6} {
+            set v [expr {1.2 + 0.1 * ($t - 150e-6) / 10e-6}]
+        } elseif {$t <= 360e-6} {
+            set v [expr {1.30 + 1e3 * ($t - 160e-6)}]
+        } elseif {$t <= 370e-6} {
+            set v [expr {1.50 - 0.45 * ($t - 360e-6) / 10e-6}]
+        } elseif {$t <= 570e-6} {
+            set v [expr {1.05 - 1e3 * ($t - 370e-6)}]
+        } else {
+            set v [expr {0.85 + 10e3 * ($t - 570e-6)}]
+        }
+        if {$t > 370e-6 && $t <= 570e-6 && $v < 0.97} {
+            set pgood 0
+        }
+        if {$t > 570e-6 && $v >= 1.12} {
+            set pgood 1
+        }
+        set switch [expr {$t <= 150e-6 ? 200e-6 : 0.0}]
+        set limiter [::poprail::model::shunt {2e-3 1.44 2e-3} $v]
+        dict lappend data time $t
+        dict lappend data v(vstore) $v
+        dict lappend data v(pgood) [expr {$pgood * $v}]
+        dict lappend data v(vload2) [expr {$v - ($t <= 150e-6 ? 5e-3 : 0.0)}]
+        dict lappend data vsupply#branch [expr {-(0.4e-6 + $switch + $limiter)}]
+        dict lappend data vlimit#branch $limiter
+        dict lappend data vswitch#branch $switch
+    }
+    return $data
+}
+
+proc block_settings {} {
+    dict create sink 20e-6 spacing 0.010 hold {130e-6 150e-6} ramp {160e-6 360e-6} rise 10e3
+}
+
+test blocks-known {figures of a block run of known figures} -body {
+    set figures [::poprail::model::block_figures [block_run] 1.10 [block_settings]]
+    set points [dict get $figures limiter]
+    set centre [lindex $points 1 0]
+    list [near [dict get $figures idle] 0.4e-6 2e-9] [near [dict get $figures gon] 0.04 1e-4] \
+        [near [dict get $figures vfall] 0.97 1e-3] [near [dict get $figures delay] 2e-6 0.2e-6] \
+        [near [lindex $points 1 1] 20e-6 0.5e-6] [near [lindex $points 2 0] [expr {$centre + 0.010}] 1e-9] \
+        [near [lindex $points 0 1] [::poprail::model::shunt {2e-3 1.44 2e-3} [lindex $points 0 0]] 1e-7]
+} -result {1 1 1 1 1 1 1}
+
+test blocks-fit {the limiter's levels of a block run give back its logistic} -body {
+    set figures [::poprail::model::block_figures [block_run] 1.10 [block_settings]]
+    lassign [::poprail::model::logistic [dict get $figures limiter]] imax knee width
+    list [near $imax 2e-3 0.1e-3] [near $knee 1.44 1e-3] [near $width 2e-3 0.2e-3]
+} -result {1 1 1}
+
+test blocks-setting {a missing setting fails} -body {
+    ::poprail::model::block_figures [block_run] 1.10 [dict remove [block_settings] rise]
+} -returnCodes error -match glob -result {*setting rise*}
+
+test blocks-column {a missing column fails} -body {
+    ::poprail::model::block_figures [dict remove [block_run] vlimit#branch] 1.10 [block_settings]
+} -returnCodes error -match glob -result {no vector vlimit#branch*}
+
+test blocks-early {a rise below the rising threshold fails} -body {
+    ::poprail::model::block_figures [block_run] 1.15 [block_settings]
+} -returnCodes error -match glob -result {*below the rising threshold*}
+
+# ------------------------------------------------------------------------------
+# Array
+# ------------------------------------------------------------------------------
+
+# 200 pF in series with 5 ohm at 100 MHz: Z = 5 - j7.958 ohm
+test series-known {capacitance and resistance of a known series RC} -body {
+    set x [expr {1.0 / (2 * acos(-1) * 100e6 * 200e-12)}]
+    set magnitude [expr {25.0 + $x * $x}]
+    lassign [::poprail::model::series 100e6 [expr {5.0 / $magnitude}] [expr {$x / $magnitude}]] cap esr
+    list [near $cap 200e-12 1e-15] [near $esr 5.0 1e-9]
+} -result {1 1}
+
+test series-inductive {an inductive admittance fails} -body {
+    ::poprail::model::series 100e6 0.01 -0.1
+} -returnCodes error -match glob -result {*no capacitance*}
+
+test series-garbled {a garbled admittance fails} -body {
+    ::poprail::model::series 100e6 0.0x1 0.1
+} -returnCodes error -match glob -result {*not a number*}
+
+# ------------------------------------------------------------------------------
 # Compiled model
 # ------------------------------------------------------------------------------
 

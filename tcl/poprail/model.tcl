@@ -96,6 +96,78 @@ proc ::poprail::model::shunt {parameters v} {
 }
 
 # ------------------------------------------------------------------------------
+# Block run
+# ------------------------------------------------------------------------------
+
+# Figures of the model testbench's block run, from its waveform: the
+# limiter's current at three levels 'spacing' apart around the level where it
+# sinks 'sink' on the ramp (start and end times in 'ramp'), the idle current
+# and the switch conductance over the 'hold' window at 1.20 V, the falling
+# threshold on the slow fall after the ramp and the delay of PGOOD behind
+# 'rising' on the rise at 'rise' V/s. The switch carries its load from its
+# own supply source, so the idle current is the rest of the supply's.
+proc ::poprail::model::block_figures {data rising settings} {
+    foreach key {sink spacing hold ramp rise} {
+        if {![dict exists $settings $key]} {
+            error "the block figures need the setting $key"
+        }
+        set $key [dict get $settings $key]
+    }
+    set times   [::poprail::wave::column $data time]
+    set supply  [::poprail::wave::column $data v(vstore)]
+    set share   [::poprail::wave::ratio [::poprail::wave::column $data v(pgood)] $supply]
+    set total   [::poprail::wave::column $data vsupply#branch]
+    set limiter [::poprail::wave::column $data vlimit#branch]
+    set switch  [::poprail::wave::column $data vswitch#branch]
+    set load    [::poprail::wave::column $data v(vload2)]
+    lassign $hold from to
+    lassign $ramp start end
+
+    # limiter levels, read on the ramp
+    set middle [::poprail::wave::crossing $times $limiter $sink rise $start]
+    if {$middle eq {} || $middle > $end} {
+        error "the limiter's current did not reach [expr {1e6 * $sink}] uA on the ramp"
+    }
+    set centre [::poprail::wave::value_at $times $supply $middle]
+    set points {}
+    foreach level [list [expr {$centre - $spacing}] $centre [expr {$centre + $spacing}]] {
+        set at [::poprail::wave::crossing $times $supply $level rise $start]
+        if {$at eq {} || $at > $end} {
+            error "the ramp did not reach $level V"
+        }
+        lappend points [list $level [::poprail::wave::value_at $times $limiter $at]]
+    }
+
+    # idle current and switch
+    if {[::poprail::wave::value_at $times $share $to] < 0.9} {
+        error "PGOOD is low at the end of the hold"
+    }
+    set carried [::poprail::wave::mean $times $switch $from $to]
+    set idle [expr {-[::poprail::wave::mean $times $total $from $to] - $carried}]
+    set drop [expr {[::poprail::wave::mean $times $supply $from $to] - [::poprail::wave::mean $times $load $from $to]}]
+    if {!($drop > 0) || !($carried > 0)} {
+        error "the loaded switch shows no drop or no current ($drop V, $carried A)"
+    }
+    set gon [expr {$carried / $drop}]
+
+    # thresholds
+    set down [::poprail::wave::crossing $times $share 0.5 fall $end]
+    if {$down eq {}} {
+        error "PGOOD did not fall on the slow ramp"
+    }
+    set vfall [::poprail::wave::value_at $times $supply $down]
+    set up [::poprail::wave::crossing $times $share 0.5 rise $down]
+    if {$up eq {}} {
+        error "PGOOD did not rise on the fast ramp"
+    }
+    set delay [expr {([::poprail::wave::value_at $times $supply $up] - $rising) / $rise}]
+    if {!($delay > 0)} {
+        error "PGOOD rose [expr {-1e3 * $delay * $rise}] mV below the rising threshold on the fast ramp"
+    }
+    return [dict create limiter $points idle $idle gon $gon vfall $vfall delay $delay]
+}
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
@@ -123,4 +195,21 @@ proc ::poprail::model::settled {times values window span} {
         return {}
     }
     return [::poprail::wave::mean $times $values $from $end]
+}
+
+# Capacitance and series resistance of a capacitor from its admittance
+# G + jB at one frequency.
+proc ::poprail::model::series {frequency conductance susceptance} {
+    foreach value [list $frequency $conductance $susceptance] {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    if {!($frequency > 0) || !($susceptance > 0)} {
+        error "no capacitance in an admittance of $conductance + j$susceptance S at $frequency Hz"
+    }
+    set magnitude [expr {$conductance ** 2 + $susceptance ** 2}]
+    set resistance [expr {$conductance / $magnitude}]
+    set reactance  [expr {$susceptance / $magnitude}]
+    return [list [expr {1.0 / (2 * acos(-1) * $frequency * $reactance)}] $resistance]
 }
