@@ -31,15 +31,7 @@ namespace eval ::poprail::modelbench {
 # carrier settle it.
 proc ::poprail::modelbench::rectifier {level emf} {
     set name rect_[string map {. p} $level]
-    set ics {}
-    foreach stage {1 2 3} {
-        lappend ics "v(xdut.v$stage)=[expr {$level * $stage / 4.0}]"
-    }
-    foreach stage {1 2 3 4} {
-        lappend ics "v(xdut.a$stage)=[expr {$level * $stage / 4.0}]" \
-            "v(xdut.b$stage)=[expr {$level * ($stage - 1) / 4.0}]"
-    }
-    set body [string map [list @EMF@ [expr {$emf / 2.0}] @LEVEL@ $level @IC@ [join $ics " "]] {
+    set body [string map [list @EMF@ [expr {$emf / 2.0}] @LEVEL@ $level @IC@ [::poprail::bench::stage_ics xdut $level]] {
 vsrcp  emfp 0    sin(0 @EMF@  900meg)
 vsrcn  emfn 0    sin(0 -@EMF@ 900meg)
 rsrcp  emfp srcp 25
@@ -47,7 +39,7 @@ rsrcn  emfn srcn 25
 xmatch srcp srcn rfp rfn lmatch
 xdut   rfp rfn vstore 0 rect
 vhold  vstore 0 @LEVEL@
-.ic @IC@
+@IC@
 }]
     set session [::poprail::bench::session $name "rectifier into $level V" {benches/loads/lmatch.sp} $body]
     set data [::poprail::spice::transient $session 20p 300n 0 {vhold#branch} \
@@ -89,14 +81,7 @@ proc ::poprail::modelbench::blocks {code rising} {
     set last [lindex $points end-1]
     lappend points [expr {$last + 10e-6}] $low [expr {$last + 10e-6 + (1.25 - $low) / $rise}] 1.25
     set stop [lindex $points end-1]
-    set ics {}
-    foreach stage {1 2 3} {
-        lappend ics "v(xrect.v$stage)=[expr {1.2 * $stage / 4.0}]"
-    }
-    foreach stage {1 2 3 4} {
-        lappend ics "v(xrect.a$stage)=[expr {1.2 * $stage / 4.0}]" "v(xrect.b$stage)=[expr {1.2 * ($stage - 1) / 4.0}]"
-    }
-    set body [string map [list @POINTS@ $points @TRIM@ [::poprail::bench::trim_lines $code vstore] @IC@ [join $ics " "]] {
+    set body [string map [list @POINTS@ $points @TRIM@ [::poprail::bench::trim_lines $code vstore] @IC@ [::poprail::bench::stage_ics xrect 1.2]] {
 .option trtol=1 klu
 vsupply  vstore 0 pwl(@POINTS@)
 vsource  src    0 0
@@ -113,7 +98,7 @@ vswitch  vstore switchpin 0
 xswitch  switchpin 0 vload2 pgood ready lsw
 rload2   vload2 0 6k
 @TRIM@
-.ic @IC@
+@IC@
 }]
     set session [::poprail::bench::session blocks "macro blocks at code $code" {benches/loads/lmatch.sp} $body]
     set vectors {v(vstore) v(pgood) v(vload2) vsupply#branch vlimit#branch vswitch#branch}

@@ -35,9 +35,7 @@ rload    vload  0 100k
 # The carrier rises over 20 ns, because one that starts at full amplitude
 # against the initialised stages kicks stage 4 to twice its settled swing.
 proc rect_body {} {
-    set supply 1.50
-    set stage [expr {$supply / 4.0}]
-    set lines [list {
+    return [string cat {
 bsrcp    emfp 0 v=0.316*sin(2*pi*900e6*time)*min(time/20e-9, 1)
 bsrcn    emfn 0 v=-0.316*sin(2*pi*900e6*time)*min(time/20e-9, 1)
 rsrcp    emfp srcp 25
@@ -45,15 +43,7 @@ rsrcn    emfn srcn 25
 xmatch   srcp srcn rfp rfn lmatch
 xdut     rfp rfn vstore 0 rect
 vstore   vstore 0 1.50
-}]
-    foreach index {1 2 3} {
-        lappend lines [format ".ic v(xdut.v%d)=%.4f" $index [expr {$index * $stage}]]
-    }
-    foreach index {1 2 3 4} {
-        lappend lines [format ".ic v(xdut.a%d)=%.4f v(xdut.b%d)=%.4f" \
-            $index [expr {$index * $stage}] $index [expr {($index - 1) * $stage}]]
-    }
-    return [join $lines \n]
+} [::poprail::bench::stage_ics xdut 1.50]]
 }
 
 # Runs one case and returns its stress records. The devices are read from the

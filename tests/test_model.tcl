@@ -205,6 +205,10 @@ test blocks-early {a rise below the rising threshold fails} -body {
     ::poprail::model::block_figures [block_run] 1.15 [block_settings]
 } -returnCodes error -match glob -result {*below the rising threshold*}
 
+test stage-ics {initial stage voltages of the rectifier at 1.20 V} -body {
+    ::poprail::bench::stage_ics xdut 1.2
+} -result {.ic v(xdut.v1)=0.3000 v(xdut.v2)=0.6000 v(xdut.v3)=0.9000 v(xdut.a1)=0.3000 v(xdut.b1)=0.0000 v(xdut.a2)=0.6000 v(xdut.b2)=0.3000 v(xdut.a3)=0.9000 v(xdut.b3)=0.6000 v(xdut.a4)=1.2000 v(xdut.b4)=0.9000}
+
 # ------------------------------------------------------------------------------
 # Array
 # ------------------------------------------------------------------------------

@@ -85,6 +85,22 @@ proc ::poprail::bench::trim_lines {code supply {prefix trim}} {
     return [join $lines \n]
 }
 
+# .ic line of the rectifier instance 'instance' with its inner rails at equal
+# shares of 'level' and each stage latch in the state that it holds with the
+# carrier off.
+proc ::poprail::bench::stage_ics {instance level} {
+    set share [expr {$level / 4.0}]
+    set nodes {}
+    foreach index {1 2 3} {
+        lappend nodes [format "v(%s.v%d)=%.4f" $instance $index [expr {$index * $share}]]
+    }
+    foreach index {1 2 3 4} {
+        lappend nodes [format "v(%s.a%d)=%.4f" $instance $index [expr {$index * $share}]] \
+            [format "v(%s.b%d)=%.4f" $instance $index [expr {($index - 1) * $share}]]
+    }
+    return ".ic [join $nodes]"
+}
+
 # The detector core and the load switch, as the tester contacts them: VSTORE
 # forced through a probe resistance and VLOAD open. The core comes from the
 # run's cell netlist, which holds the extracted core. The truncation

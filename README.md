@@ -106,6 +106,7 @@ generators; every other block is simulated as its schematic.
 | lsw    | circuits/lsw.sp      | 700 um hv PMOS switch, gate held to VSTORE by a MIM, rhigh soft start    |
 | core   | circuits/core.sp     | The drawn detector cell: vref, ladder and comp                           |
 | top    | circuits/pop_rail.sp | The macro top with the ports below                                       |
+| model  | model/pop_rail.va    | Verilog-A model of the macro, fitted at each corner by the model testbench |
 
 The drawn core is 684 x 89 um. Its ladder is one common-centroid row of 123
 rhigh units with dummies, the comparator's input pair a common-centroid quad
@@ -113,6 +114,13 @@ and the reference's matched pairs interdigitated. layout/rules.py measures
 LU.b and the wide-metal spacing rules on it.
 
 ![drawn core](doc/core_layout.png)
+
+The model testbench (benches/model.tcl) simulates the blocks at the run's
+corner, fits the model's parameters from those runs, compares the model with
+the transistor rectifier at 1.20 V and -10 dBm, and charges the 1 uF store
+from 0 V with the model, past PGOOD to the limiter. `make model` compiles the
+model with OpenVAF into build/model. The datasheet, doc/datasheet.rst, gives
+the fitted parameters.
 
 The macro has the following ports. Every logic level is referred to VSTORE.
 
