@@ -81,7 +81,8 @@ module pop_rail(vstore, vss, vload, pgood);
         // Detector
         // The state follows a smooth comparator with time constant tau, and
         // the state itself lowers the threshold from vrise to vfall. This
-        // positive feedback is the hysteresis.
+        // positive feedback is the hysteresis. The state node carries no unit
+        // and is solved at 1 A/V.
         threshold = vrise - (vrise - vfall) * V(state, vss);
         target = 0.5 * (1 + tanh((v - threshold) / vsharp));
         I(state, vss) <+ V(state, vss) - target;

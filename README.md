@@ -164,8 +164,8 @@ trim testbenches call it first at every corner and sample.
 
 ## 4 Set-up and use
 
-Two commands do all the set-up on a fresh machine that has ngspice, Magic,
-Netgen, KLayout, the IHP SG13G2 kit under `PDK_ROOT` and signoff installed. The first runs the main
+Two commands do all the set-up on a fresh machine that has ngspice, OpenVAF,
+Magic, Netgen, KLayout, the IHP SG13G2 kit under `PDK_ROOT` and signoff installed. The first runs the main
 job, the whole macro at typical charged through its threshold by the carrier.
 The second installs the remaining packages and passes the tests.
 
