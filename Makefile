@@ -90,3 +90,12 @@ clean:
 .PHONY: picture
 picture: layout
 	$(PYTHON) layout/picture.py build/layout/core.gds doc/core_layout.png
+
+# ------------------------------------------------------------------------------
+# Datasheet curves
+# ------------------------------------------------------------------------------
+# Runs the curve testbenches and the ripple and model testbenches, outside CI,
+# and writes the PNGs and doc/curves.txt. Needs gnuplot.
+.PHONY: curves
+curves: netlists layout
+	PYTHON_EXE=$(PYTHON) tclsh doc/curves.tcl -runs build/curves

@@ -166,6 +166,9 @@ apt-get install -y tcl make patch && make main
 .ci/run
 ```
 
+The datasheet's curves are made outside CI by `make curves`, which also
+needs gnuplot (`apt-get install -y gnuplot-nox`).
+
 `.ci/run` calls the test command `make check`, which checks the generated ring
 netlist against its generator, runs the Tcl tests and the rule script's
 tests, draws the core, runs layout/rules.py on it, runs `signoff run` on each
