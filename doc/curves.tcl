@@ -2,11 +2,11 @@
 # curves.tcl  generates the datasheet's typical curves
 # ==============================================================================
 # Usage (from the root, after make layout):
-#   tclsh doc/curves.tcl [-runs FOLDER] [-out FOLDER] [-only NAME,...] [-from BENCH_CORNER=FOLDER ...]
+#   tclsh doc/curves.tcl [-runs FOLDER] [-out FOLDER] [-jobs N] [-only NAME,...] [-from BENCH_CORNER=FOLDER ...]
 # -from takes the folder in which a bench has already run at a corner (the
 # one holding its data files, such as model_tt=build/sim/model/spec/model/tt)
-# in place of a new run. -out writes the PNGs and the record
-# elsewhere than doc/, for trials.
+# in place of a new run. -out writes the PNGs and the record elsewhere than
+# doc/, for trials.
 
 lappend auto_path [file join [pwd] tcl]
 package require poprail
@@ -68,7 +68,7 @@ set curves {
 # ------------------------------------------------------------------------------
 
 proc usage {} {
-    puts stderr "usage: tclsh doc/curves.tcl \[-runs FOLDER\] \[-out FOLDER\] \[-only NAME,...\] \[-from BENCH_CORNER=FOLDER ...\]"
+    puts stderr "usage: tclsh doc/curves.tcl \[-runs FOLDER\] \[-out FOLDER\] \[-jobs N\] \[-only NAME,...\] \[-from BENCH_CORNER=FOLDER ...\]"
     exit 2
 }
 
@@ -81,6 +81,12 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
     switch -- $option {
         -runs { set runs $value }
         -out  { set out $value }
+        -jobs {
+            if {$value ni {1 2}} {
+                usage
+            }
+            set parallel $value
+        }
         -only { set only [split $value ,] }
         -from {
             if {![regexp {^([a-z0-9_]+)=(.+)$} $value -> key folder]} {
@@ -361,7 +367,7 @@ proc curve_rect_power {} {
     set index 0
     foreach corner {tt ss_cold ff_hot} {
         set path [file join [bench_folder curve_rect_power $corner] rect_power.txt]
-        lappend blocks [table $path {pav_dbm idc_ua pce_pct} 10]
+        lappend blocks [table $path {pav_dbm idc_ua pce_pct} 11]
         lappend lines "DATA index $index using 1:3 with linespoints pt 7 ps 0.6 lw 1.5 lc rgb '[dict get $::colours $corner]' title '$corner'"
         incr index
     }
@@ -369,7 +375,7 @@ proc curve_rect_power {} {
     plot curve_rect_power.png "Conversion efficiency at VSTORE 1.20 V" [caption rect_power] \
         [string map [list DATA '$data'] "set xlabel 'Available power (dBm)'
 set ylabel 'Efficiency (%)'
-set xrange \[-19:1\]
+set xrange \[-21:1\]
 set yrange \[0:*\]
 set key bottom right
 plot [join $lines {, }]"]
@@ -439,11 +445,19 @@ proc curve_ripple {} {
     lassign [waveform $path {v(vstore) v(pgood) v(vload)}] times supply pgood vload
     set end [lindex $times end]
     set from [expr {$end - $::ripple_window}]
+    # The sample before the window is kept so that the traces start at its
+    # left edge, because the run's steps before the enable are long.
     set rows {}
+    set before {}
     foreach time $times level $supply output $pgood load $vload {
+        set row [list [expr {1e6 * ($time - $end)}] $level $output $load]
         if {$time >= $from} {
-            lappend rows [list [expr {1e6 * ($time - $end)}] $level $output $load]
+            if {$before ne {} && $rows eq {}} {
+                lappend rows $before
+            }
+            lappend rows $row
         }
+        set before $row
     }
     if {[llength $rows] < 100} {
         fail "$path holds too little of the window before its end ([llength $rows] samples)"
@@ -511,10 +525,10 @@ proc picture {} {
 # Plots and record
 # ------------------------------------------------------------------------------
 
-# The ripple plot shows the last 1.5 us of the run, which holds the opening
+# The ripple plot shows the last 0.8 us of the run, which holds the opening
 # of the precharge switch and the ring's enable.
-set ripple_window    1.5e-6
-set ripple_window_us 1.5
+set ripple_window    0.8e-6
+set ripple_window_us 0.8
 
 set plots   {}
 set picture 0
@@ -555,7 +569,7 @@ foreach name $only {
     foreach run [dict get $curves $name runs] {
         lassign $run config bench corner what
         if {[dict exists $given ${bench}_$corner]} {
-            lappend block "  $bench  $corner  [bench_folder $bench $corner]  $what  (run elsewhere)"
+            lappend block "  $bench  $corner  [bench_folder $bench $corner]  $what  (an earlier run, given with -from)"
         } else {
             set seconds [dict get $results $bench/$corner,seconds]
             lappend block "  $bench  $corner  [run_folder $bench $corner]  $what  ($seconds s wall)"

@@ -38,9 +38,9 @@ set wr_vecnames
 * ------------------------------------------------------------------------------
 setplot new
 set table = $curplot
-let pav_dbm = vector(10)
-let idc_ua  = vector(10)
-let pce_pct = vector(10)
+let pav_dbm = vector(11)
+let idc_ua  = vector(11)
+let pce_pct = vector(11)
 let point   = 0
 let failed  = 0
 
@@ -49,23 +49,32 @@ let failed  = 0
 * ------------------------------------------------------------------------------
 * The peak differential EMF of a 50 ohm source is sqrt(8 * 50 * Pav). A
 * point counts when the halves of its last 100 ns agree within 2%, or
-* within 10 nA where the current is near zero at low power. The sweep
-* starts at -18 dBm because at -20 dBm the stages, started at their -10 dBm
-* levels, are still discharging after 300 ns.
-foreach level -18 -16 -14 -12 -10 -8 -6 -4 -2 0
+* within 10 nA where the current is near zero at low power. The stages
+* start at their -10 dBm levels and at low power take longer than 300 ns
+* to settle, so points below -11 dBm run for 1.2 us.
+foreach level -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0
   let emf_v = sqrt(0.4 * exp(2.302585093 * $level / 10))
   alterparam emf = $&emf_v
   reset
   save vstore#branch
-  tran 20p 300n
+  set stop = 300n
+  set middle = 250n
+  set start = 200n
+  if $level < -11
+    set stop = 1200n
+    set middle = 1150n
+    set start = 1100n
+  end
+  tran 20p $stop
   let pav_w = 1e-3 * exp(2.302585093 * $level / 10)
   let tend = time[length(time) - 1]
   let ifirst = 1e30
   let isecond = 1e30
-  meas tran ifirst avg vstore#branch from=200n to=250n
-  meas tran isecond avg vstore#branch from=250n to=300n
+  meas tran ifirst avg vstore#branch from=$start to=$middle
+  meas tran isecond avg vstore#branch from=$middle to=$stop
   let good = 0
-  if tend > 299.9n
+  let last = $stop - 0.1n
+  if tend > last
     if ifirst < 1e29
       if isecond < 1e29
         if abs(ifirst - isecond) < max(0.02 * abs(isecond), 10n)
