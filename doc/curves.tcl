@@ -194,10 +194,16 @@ set queue [lsort -command {apply {{left right} {
     expr {([lindex $right 1] eq "ripple") - ([lindex $left 1] eq "ripple")}
 }}} $queue]
 
+# After a failed run no other is started, and the script stops once the
+# running ones end.
+proc failures {} {
+    return [llength [lsearch -all -glob [dict values $::results] failed*]]
+}
+
 set results [dict create]
 set active 0
-while {[llength $queue] > 0 || $active > 0} {
-    while {$active < $parallel && [llength $queue] > 0} {
+while {([llength $queue] > 0 && [failures] == 0) || $active > 0} {
+    while {$active < $parallel && [llength $queue] > 0 && [failures] == 0} {
         start {*}[lrange [lindex $queue 0] 0 2]
         set queue [lrange $queue 1 end]
     }
