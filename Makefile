@@ -107,5 +107,5 @@ picture: layout
 # Runs the curve testbenches and the ripple and model testbenches, outside CI,
 # and writes the PNGs and doc/curves.txt. Needs gnuplot.
 .PHONY: curves
-curves: netlists layout
+curves: netlists layout model
 	PYTHON_EXE=$(PYTHON) tclsh doc/curves.tcl -runs build/curves

@@ -171,12 +171,15 @@ proc ::poprail::modelbench::card {name parameters} {
     return ".model $name pop_rail\n[join $fields \n]"
 }
 
+# The trapezoidal rule rings on the detector's state when a time step spans
+# many of its time constants, so the model decks integrate with gear.
 proc ::poprail::modelbench::model_session {name title parameters body} {
     set path [file join [::poprail::bench::folder] $name.sp]
     set channel [open $path w]
     puts $channel "* $title"
     puts $channel [card fitted $parameters]
     puts $channel [card dark [dict replace $parameters pav 0]]
+    puts $channel ".option method=gear"
     puts $channel $body
     puts $channel ".control\npre_osdi [library]\n.endc"
     puts $channel ".end"

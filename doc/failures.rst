@@ -1034,3 +1034,39 @@ Cause
 Fix
    The second switch stays. PGOOD then drives two switch gates in the block
    run, which slows its edge a little and lengthens the fitted delay.
+
+6.7 PGOOD of the model overshot VSTORE by 10%
+---------------------------------------------
+
+Symptom
+   The model's PGOOD rose to 1.207 V with VSTORE at 1.097 V and rang for
+   a few steps after its edge, and it rose 3 mV below the fitted rising
+   threshold.
+
+Cause
+   The model decks ran with ngspice's default trapezoidal rule, which rings
+   on the detector's state when one time step (50 us) spans ten of its
+   time constants. The early edge came from the comparator's 1 mV width,
+   which the positive feedback turns into an earlier decision.
+
+Fix
+   The model decks integrate with gear, and the width is 0.2 mV. The
+   overshoot is now below 1% and the edge lies within the 1.8 mV that
+   VSTORE moves in one time step.
+
+6.8 Efficiency points below -11 dBm that did not settle
+-------------------------------------------------------
+
+Symptom
+   The efficiency curve stopped at ss_cold, -18 dBm, where the two halves
+   of the last 100 ns gave 0.25 and 0.21 uA, and at tt, -20 dBm.
+
+Cause
+   The stage initial conditions are the levels of -10 dBm, and at low power
+   the stages take longer than 300 ns to discharge to their own levels. At
+   -14 dBm, ss_cold, a 300 ns run passed the 2% test at 7.9 uA against
+   8.46 uA after 1.2 us, so the test can pass a point that still drifts.
+
+Fix
+   Points below -11 dBm run for 1.2 us. At -10 dBm the rect testbench's
+   halves agree within 0.2% (36.75 and 36.80 uA at tt).

@@ -42,7 +42,7 @@ module pop_rail(vstore, vss, vload, pgood);
     // the rectifier from sinking current above its open-circuit level and
     // goff keeps an open VLOAD defined while the switch is off.
     parameter real vsmooth = 0.05    from (0:inf);   // V
-    parameter real vsharp  = 1e-3    from (0:inf);   // V
+    parameter real vsharp  = 0.2e-3  from (0:inf);   // V
     parameter real ifloor  = 1e-9    from (0:inf);   // A
     parameter real goff    = 1e-12   from [0:inf);   // S
 
