@@ -1068,5 +1068,6 @@ Cause
    8.46 uA after 1.2 us, so the test can pass a point that still drifts.
 
 Fix
-   Points below -11 dBm run for 1.2 us. At -10 dBm the rect testbench's
-   halves agree within 0.2% (36.75 and 36.80 uA at tt).
+   Points below -11 dBm run for 1.2 us. At -10 dBm and 1.20 V the two
+   halves agree within 0.2% (36.75 and 36.80 uA at tt, in the model
+   testbench's rectifier run).
