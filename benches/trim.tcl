@@ -13,20 +13,20 @@ namespace eval ::poprail::bench {}
         [::poprail::bench::detector_body 16]]
     set part [::poprail::tester::part $session $folder]
 
-    # untrimmed threshold
-    {*}$part temp 27
-    {*}$part code 16
-    set untrimmed [::poprail::bench::measured_threshold $part 0.95 1.30]
-
     # production trim at 27 C
-    set code [::poprail::trim::run $part]
-
-    # trimmed threshold over temperature
-    # (27 C near the target, 0 and 70 C near the 27 C figure)
     {*}$part temp 27
+    set code [::poprail::trim::run $part]
     set typical [::poprail::bench::threshold_near $part $::poprail::trim::target]
     set thresholds [list $typical]
     ::poprail::bench::figure vrise_27c_v $typical
+
+    # untrimmed threshold, looked for first where the trimmed one puts code 16
+    {*}$part code 16
+    set estimate [expr {$typical + ($code - 16) * $::poprail::trim::step}]
+    set untrimmed [::poprail::bench::threshold_around $part $estimate 0.95 1.30]
+    {*}$part code $code
+
+    # trimmed threshold at 0 and 70 C, near the 27 C figure
     foreach temp {0 70} {
         {*}$part temp $temp
         set threshold [::poprail::bench::threshold_near $part $typical]

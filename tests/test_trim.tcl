@@ -18,6 +18,7 @@ namespace eval model {
     variable top   1.25
     variable code  0
     variable reads 0
+    variable ramps 0
 }
 
 proc model::threshold {code} {
@@ -28,12 +29,14 @@ proc model::threshold {code} {
 proc model::part {operation args} {
     variable code
     variable reads
+    variable ramps
     switch -- $operation {
         code   { set code [lindex $args 0] }
         temp   { }
         read   { incr reads; return [expr {[lindex $args 0] >= [threshold $code]}] }
         rising {
             # PGOOD rises on the ramp only when the threshold lies inside it
+            incr ramps
             lassign $args low high
             set level [threshold $code]
             if {$level <= $low || $level > $high} {
@@ -49,6 +52,7 @@ proc model::reset {top} {
     set ::model::top   $top
     set ::model::code  0
     set ::model::reads 0
+    set ::model::ramps 0
 }
 
 # ------------------------------------------------------------------------------
@@ -119,6 +123,38 @@ test near-below {a threshold 18 mV below the estimate fails} -body {
 test near-garbled {an estimate that is not a number fails} -body {
     model::reset 1.105
     ::poprail::bench::threshold_near model::part none
+} -returnCodes error -match glob -result {*not a number}
+
+# ------------------------------------------------------------------------------
+# Threshold around an estimate, with the full search behind it
+# ------------------------------------------------------------------------------
+
+test around-known {a threshold 9 mV below the estimate takes one ramp} -body {
+    model::reset 1.171
+    set found [::poprail::bench::threshold_around model::part 1.180 0.95 1.30]
+    list [format %.4f $found] $model::ramps
+} -result {1.1710 1}
+
+test around-far {a threshold 40 mV above the estimate is found by the full search} -body {
+    model::reset 1.220
+    set found [::poprail::bench::threshold_around model::part 1.180 0.95 1.30]
+    list [format %.4f $found] $model::ramps
+} -result {1.2200 4}
+
+test around-far-below {a threshold 40 mV below the estimate is found by the full search} -body {
+    model::reset 1.140
+    set found [::poprail::bench::threshold_around model::part 1.180 0.95 1.30]
+    list [format %.4f $found] $model::ramps
+} -result {1.1400 4}
+
+test around-missing {a threshold outside the whole range fails} -body {
+    model::reset 1.400
+    ::poprail::bench::threshold_around model::part 1.180 0.95 1.30
+} -returnCodes error -match glob -result {*never rose on the coarse ramp*}
+
+test around-garbled {an estimate that is not a number fails} -body {
+    model::reset 1.171
+    ::poprail::bench::threshold_around model::part {} 0.95 1.30
 } -returnCodes error -match glob -result {*not a number}
 
 # ------------------------------------------------------------------------------

@@ -147,6 +147,19 @@ proc ::poprail::bench::threshold_near {part estimate} {
     return $fine
 }
 
+# Rising threshold from one slow ramp around an estimate, or from the coarse,
+# medium and slow ramps between 'low' and 'high' when it lies outside.
+proc ::poprail::bench::threshold_around {part estimate low high} {
+    if {![string is double -strict $estimate]} {
+        error "estimate '$estimate' is not a number"
+    }
+    set fine [{*}$part rising [expr {$estimate - 0.015}] [expr {$estimate + 0.015}]]
+    if {$fine ne {}} {
+        return $fine
+    }
+    return [measured_threshold $part $low $high]
+}
+
 # Trims the detector of this corner and sample at 27 C, then measures its
 # rising threshold at the corner's own temperature near the target, which the
 # trimmed code lies within half a step of at 27 C. Returns the code, that

@@ -27,6 +27,7 @@ namespace eval ::poprail::tester {
     variable open     1e12     ;# ohm, a fuse-bank output that is off
     variable drive    100e3    ;# ohm, a fuse-bank output that is on
     variable maxstep  0.5u     ;# s, largest time step of a probe
+    variable mark     0.9      ;# PGOOD that ends a ramp, share of its lowest level
     variable horizon  1.0      ;# s, end of the transient, never reached
 
     # State of each session: temperature, whether powered, time and level
@@ -114,6 +115,28 @@ proc ::poprail::tester::profile {now level moves} {
     return [list $points $ends $time]
 }
 
+# Level of a piecewise-linear profile at 'time', held after its last point.
+proc ::poprail::tester::level_at {points time} {
+    if {[llength $points] < 2 || [llength $points] % 2} {
+        error "profile '$points' is not a list of time and level pairs"
+    }
+    if {![string is double -strict $time]} {
+        error "time '$time' is not a number"
+    }
+    set previous {}
+    foreach {at level} $points {
+        if {$at >= $time} {
+            if {$previous eq {} || $at == [lindex $previous 0]} {
+                return $level
+            }
+            lassign $previous before start
+            return [expr {$start + ($level - $start) * ($time - $before) / ($at - $before)}]
+        }
+        set previous [list $at $level]
+    }
+    return $level
+}
+
 # Powers the part from 0 V to the supply and holds it until READY has risen
 # and the reference has had a further 10 us, after three of its time
 # constants.
@@ -177,9 +200,12 @@ proc ::poprail::tester::pause {session level} {
 }
 
 # Runs the moves from where the part stands and returns the samples of this
-# stretch alone, with the times at which each move ended.
-proc ::poprail::tester::run {session folder moves} {
+# stretch alone, with the times at which each move ended. With 'watch' set,
+# the stretch ends early once PGOOD has risen, because VSTORE only rises in a
+# probe and the rest of its ramp and dwell tells nothing more.
+proc ::poprail::tester::run {session folder moves {watch 0}} {
     variable state
+    variable mark
     if {![dict get $state($session) powered]} {
         power $session
     }
@@ -192,8 +218,17 @@ proc ::poprail::tester::run {session folder moves} {
     $send $session "alter @vforce\[pwl\] = \[ $points \]"
     $send $session "delete all"
     $send $session "stop when time > $end"
+    if {$watch} {
+        # PGOOD follows VSTORE once high, so a mark below the profile's
+        # lowest level is passed only after PGOOD has crossed half of VSTORE
+        set lowest [::tcl::mathfunc::min {*}[lmap {time target} $points {set target}]]
+        $send $session "stop when v(pgood) > [expr {$mark * $lowest}]"
+    }
     $send $session "resume"
     pause $session [lindex $moves end-1]
+    if {$watch} {
+        dict set state($session) level [level_at $points [dict get $state($session) now]]
+    }
 
     set last [expr {[dict get $state($session) count] - 1}]
     if {$last <= $first} {
@@ -272,7 +307,7 @@ proc ::poprail::tester::read {session folder level} {
     variable approach
     clear $session $folder
     set moves [concat [approach [expr {$level - $approach}]] [list $level $slow $level 0]]
-    lassign [run $session $folder $moves] data ends
+    lassign [run $session $folder $moves 1] data ends
     set supply [::poprail::wave::column $data svstore]
     set output [::poprail::wave::column $data spgood]
     return [expr {[lindex $output end] > 0.5 * [lindex $supply end]}]
@@ -288,11 +323,14 @@ proc ::poprail::tester::rising {session folder low high {rate {}}} {
     }
     clear $session $folder
     set moves [concat [approach $low] [list $high $rate $high 0]]
-    lassign [run $session $folder $moves] data ends
+    lassign [run $session $folder $moves 1] data ends
     set times  [::poprail::wave::column $data stime]
     set supply [::poprail::wave::column $data svstore]
     set output [::poprail::wave::column $data spgood]
     set begin [lindex $ends 2]
+    if {[lindex $times end] < $begin} {
+        return {}
+    }
     if {[::poprail::wave::value_at $times $output $begin] > 0.5 * [::poprail::wave::value_at $times $supply $begin]} {
         return {}
     }
