@@ -12,6 +12,10 @@ limit  net current into the rail held at 1.50 V with the carrier on, limiter lea
 .param fc    = 900meg
 .param ton   = 150u      ; carrier start, after READY at every corner
 
+* Trapezoidal integration takes about a third fewer steps a carrier cycle
+* than the sign-off's gear for the same charge into the rail.
+.option method=trap
+
 * ------------------------------------------------------------------------------
 * Macro at code 16, rail held at 1.50 V through the bond wire, VLOAD open
 * ------------------------------------------------------------------------------
