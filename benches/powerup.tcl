@@ -24,6 +24,9 @@ namespace eval ::poprail::powerup {
 # from an operating point at a charged rail, so the whole run starts from 0 V.
 # The 50 nF bench store makes VSTORE climb at about 0.6 mV/us, near the
 # tester's rate, so the PGOOD edge reads the threshold and not the latency.
+# The run integrates by the trapezoidal rule in place of the sign-off's gear,
+# because it takes about a third fewer steps a carrier cycle for the same
+# charge into the store.
 proc ::poprail::powerup::body {code start} {
     variable hold
     variable settle
@@ -33,7 +36,7 @@ proc ::poprail::powerup::body {code start} {
         @SETTLE@ $settle @RAISED@ [expr {$charge - 5e-6}] @CHARGE@ $charge @STORE@ $store \
         @OPEN@ [expr {$charge - 1e-6}] @OFF@ [expr {$charge - 0.99e-6}] \
         @TRIM@ [::poprail::bench::trim_lines $code vstore]] {
-.option klu
+.option klu method=trap
 vsourcep emfp   0 sin(0 0.1 900meg @CHARGE@)
 vsourcen emfn   0 sin(0 -0.1 900meg @CHARGE@)
 rsourcep emfp   srcp 25
