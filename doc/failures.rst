@@ -931,3 +931,41 @@ Cause
 
 Fix
    Setting a code marks PGOOD as high, so the next probe clears the part.
+
+6 Faults met in cutting the CI time
+===================================
+
+6.1 Ripple run stalled at ff_hot without the tightened tolerance
+----------------------------------------------------------------
+
+Symptom
+   With the default truncation tolerance, the ripple run stopped with
+   "timestep too small" in the rectifier's well diode
+   (xdut.xrect.xiso1.xdpwdnw) as PGOOD rose in the precharge, at 73.0 us
+   at tt with 0.5 us steps and at 74.4 us at ff_hot with 0.1 us steps. tt
+   and ss_cold ran with 0.1 us steps.
+
+Cause
+   The same step collapse as in entry 1.6, at the moment the switch closes
+   onto the ring. A smaller step limit moves it but does not remove it.
+
+Fix
+   The ripple deck keeps trtol = 1, which about doubles the steps of the
+   running ring (attempts on the CI time, attempt 3).
+
+6.2 Carrier charge lost at a looser tolerance
+---------------------------------------------
+
+Symptom
+   A powerup run with reltol = 1e-3 took a third of the steps on the
+   carrier, but VSTORE stayed at its start level instead of rising 0.36 mV
+   in the first 0.5 us.
+
+Cause
+   The net current into the store, about 36 uA (50 nF at 0.73 mV/us), is
+   a small difference of the rectifier's much larger currents at the
+   carrier frequency, and a relative tolerance of 1e-3 on each step is
+   the likely cause of its loss. This was not isolated further.
+
+Fix
+   The powerup deck keeps the sign-off's reltol = 1e-4.
