@@ -943,7 +943,8 @@ Symptom
    "timestep too small" in the rectifier's well diode
    (xdut.xrect.xiso1.xdpwdnw) as PGOOD rose in the precharge, at 73.0 us
    at tt with 0.5 us steps and at 74.4 us at ff_hot with 0.1 us steps. tt
-   and ss_cold ran with 0.1 us steps.
+   and ss_cold ran with 0.1 us steps. With trtol = 3 it stopped at 74.5 us
+   at ff_hot.
 
 Cause
    The same step collapse as in entry 1.6, at the moment the switch closes

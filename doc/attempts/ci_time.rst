@@ -134,11 +134,14 @@ Figure
    ss_cold, margin_mv 103.18 against 103.18 mV and 103.69 against
    103.70 mV, and pgood_edges and stage_edges stayed 0. At ff_hot the run
    stopped at 74.4 us in the same diode as PGOOD rose in the precharge.
+   With trtol = 3 and the 0.5 us limit it stopped there too, at 74.5 us
+   (ff_hot), and the run at tt was then stopped after 449.1 CPU-s.
 
 Run
    ripple at tt and ss_cold, /tmp/h2/ripple_new_tt and
    /tmp/h2/ripple_new_ss_cold; ff_hot, /tmp/h2/ripple_new_ff_hot; the
-   0.5 us case, /tmp/h2/ci/rip.
+   0.5 us case, /tmp/h2/ci/rip; trtol = 3, /tmp/h2/ripple_t3_ff_hot and
+   /tmp/h2/ripple_t3_tt.
 
 Result
    Not kept. The deck keeps trtol = 1 and its 0.5 us limit (design faults,
@@ -268,7 +271,8 @@ limit                  ff_hot   not run             330.7              limit_tra
 ====================== ======== =================== ================== ===============================
 
 The attempts that were not kept took 844.7, 868.1 and 19.7 CPU-s (ripple
-at tt, ss_cold and ff_hot, attempt 3) and 450.8 CPU-s (limit with KLU,
+at tt, ss_cold and ff_hot, attempt 3), 13.3 and 449.1 CPU-s (ripple with
+trtol = 3 at ff_hot and tt, attempt 3) and 450.8 CPU-s (limit with KLU,
 stopped, attempt 4).
 
 4 Estimate for CI
