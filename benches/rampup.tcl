@@ -33,22 +33,10 @@ proc ::poprail::rampup::pins {mode code} {
 }
 
 # The macro with the carrier off, charged from 0 V through the bond wire. The
-# time step is held under a thousandth of the ramp, and the truncation
-# tolerance is tightened for the comparator's edges.
+# time step is held under a thousandth of the ramp.
 proc ::poprail::rampup::body {pins ramp} {
     variable supply
-    return [string map [list @RAMP@ $ramp @SUPPLY@ $supply @PINS@ $pins] {
-.option trtol=1
-vsupply  supply 0 pwl(0 0 @RAMP@ @SUPPLY@)
-lbond    supply vstore 5n
-vsource  src    0 0
-rsourcep src    srcp 25
-rsourcen src    srcn 25
-xmatch   srcp srcn rfp rfn lmatch
-xdut     rfp rfn vstore 0 vload pgood trim4 trim3 trim2 trim1 trim0 pop_rail
-rload    vload  0 100k
-@PINS@
-}]
+    return [::poprail::bench::supplied_body [list 0 0 $ramp $supply] $pins]
 }
 
 proc ::poprail::rampup::started {pgood vstore vload} {

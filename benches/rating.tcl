@@ -12,20 +12,9 @@ namespace eval ::poprail::bench {}
 # ------------------------------------------------------------------------------
 
 # The macro behind the bond wire with the carrier off, code 16 and 100 kohm
-# on VLOAD. VSUPPLY is the far end of the bond wire.
+# on VLOAD.
 proc macro_body {profile} {
-    return [string map [list @PROFILE@ $profile @TRIM@ [::poprail::bench::trim_lines 16 vstore]] {
-.option trtol=1
-vsupply  supply 0 pwl(@PROFILE@)
-lbond    supply vstore 5n
-vsource  src    0 0
-rsourcep src    srcp 25
-rsourcen src    srcn 25
-xmatch   srcp srcn rfp rfn lmatch
-xdut     rfp rfn vstore 0 vload pgood trim4 trim3 trim2 trim1 trim0 pop_rail
-rload    vload  0 100k
-@TRIM@
-}]
+    return [::poprail::bench::supplied_body $profile [::poprail::bench::trim_lines 16 vstore]]
 }
 
 # The rectifier alone at 0 dBm (0.632 V peak differential EMF into 50 ohm)

@@ -120,6 +120,25 @@ xcw_ready ready 0 cparasitic c=10f
 }]
 }
 
+# The macro behind the bond wire with the carrier off and 100 kohm on VLOAD,
+# supplied from the far end of the wire by the piecewise-linear 'profile'.
+# 'pins' drives the TRIM pins. The truncation tolerance is tightened for the
+# comparator's edges.
+proc ::poprail::bench::supplied_body {profile pins} {
+    return [string map [list @PROFILE@ $profile @PINS@ $pins] {
+.option trtol=1
+vsupply  supply 0 pwl(@PROFILE@)
+lbond    supply vstore 5n
+vsource  src    0 0
+rsourcep src    srcp 25
+rsourcen src    srcn 25
+xmatch   srcp srcn rfp rfn lmatch
+xdut     rfp rfn vstore 0 vload pgood trim4 trim3 trim2 trim1 trim0 pop_rail
+rload    vload  0 100k
+@PINS@
+}]
+}
+
 # The whole macro as the chip holds it. The deck's body instantiates xdut.
 proc ::poprail::bench::macro_session {name title body} {
     set includes {circuits/pop_rail.sp benches/loads/lmatch.sp}
