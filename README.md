@@ -157,7 +157,8 @@ steps. The part is powered once and held until READY. Each probe lowers
 VSTORE to 0.88, 0.80 and 0.76 V in turn until PGOOD reads low (a power
 cycle is the last resort), unless PGOOD already reads low at an unchanged
 code. It then ramps at 50 mV/us and, for the last 20 mV, at 5 mV/us to
-10 mV below the read level, and at 0.5 mV/us through it. Five reads
+10 mV below the read level, and at 0.5 mV/us to it. A probe ends as soon
+as PGOOD rises. Five reads
 binary-search the code and a sixth keeps the nearer of the two bracketing
 codes. The powerup, ripple, rampup and
 trim testbenches call it first at every corner and sample.
