@@ -207,5 +207,24 @@ test table-no-markers {a document without the markers fails} -body {
         -config [file join $case signoff case.toml] -out $out]
 } -returnCodes error -match glob -result {*no '.. characteristics begin'*}
 
+test table-readme {the Markdown table goes between the README's markers} -body {
+    set out [file join $build readme_case.rst]
+    file delete $out
+    set readme [file join $build README.md]
+    set channel [open $readme w]
+    puts $channel "# Title\n\n<!-- results begin -->\nSTALE\n<!-- results end -->\n\nAfter"
+    close $channel
+    foreach pass {1 2} {
+        file delete $out
+        ::characteristics::main [list [file join $case run] "test case" -root $case \
+            -config [file join $case signoff case.toml] -out $out -readme $readme]
+    }
+    set channel [open $readme r]
+    set text [read $channel]
+    close $channel
+    list [string first STALE $text] [regexp -all {\| Row \| Kind} $text] [string match "*<!-- results end -->\n\nAfter\n" $text] \
+        [expr {[regexp -all -line {^\| [a-z_]+ \|} $text] > 0}]
+} -result {-1 1 1 1}
+
 file delete -force $build
 cleanupTests

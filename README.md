@@ -23,51 +23,15 @@ VLOAD. It has no clock and no register.
 
 The table below gives every row of the specification and the project's own
 rows with the worst figure over tt, ss_cold and ff_hot (and over 40
-mismatch samples where the row has them). All figures come from one run:
-CI of 2026-12-25 (`.ci/run`, that is `make check`, on a clean clone of
-commit 76bb521, signoff 1.6c, 08:53 to 09:26 UTC). The detector core is
-simulated as its extracted layout (capacitance only) wherever a testbench
-holds it; the rectifier, array, limiter and load switch are simulated as
-their schematics. "ext" marks a figure whose testbench holds the extracted
-core, "sch" one that holds schematics only. No figure comes from a model,
-because the model is not built yet.
+mismatch samples where the row has them) and the typical figure at tt. It is
+generated from one CI run by doc/characteristics.tcl, which also writes it,
+with the open items, into the datasheet (doc/datasheet.rst). The source
+column says whether a figure comes from the extracted core (capacitance
+only, with the other blocks as schematics), from schematics alone or from
+the Verilog-A model.
 
-| Row | Limit | Worst figure | Where | Source | Status |
-|-----|-------|--------------|-------|--------|--------|
-| function_typ | 1.07 to 1.13 V | 1.0996 V | tt | ext | met |
-| function | at least 1 V | 1.0831 V | ff_hot | ext | met |
-| ripple | at most 15 mV | 1.3082 mV | ff_hot | ext | met |
-| pgood_steady | at most 0 edges | 0 edges | all three | ext | met |
-| model_agreement | at most 5 % | none | - | model not built | open (pending) |
-| delivered_current | at least 13 uA | 31.588 uA | ss_cold | sch | met |
-| efficiency | at least 18 % | 44.113 % | tt | sch | met (stretch row) |
-| threshold_trimmed | at most 30 mV | 7.2977 mV | ss_cold sample 26 | ext | met |
-| threshold_trimmed_tight | at most 15 mV | 7.2977 mV | ss_cold sample 26 | ext | met (stretch row) |
-| trim_range | at least 1 code | 11 codes | ss_cold sample 32 | ext | met |
-| untrimmed_threshold | no limit | 1.0862 V | tt, 3 sigma of 40 samples | ext | measured (stretch row) |
-| pgood_low_rising | at most 10 % | 5.9314 % | tt, 0.1 ms ramp | ext | met |
-| hysteresis | at least 60 mV | 121.32 mV | ff_hot | ext | met |
-| startup | at most 50 us | 47.467 us | ss_cold | ext | met |
-| stability | at most 20 us | 4.3347 us | ss_cold | ext | met |
-| quiescent_current | at most 1 uA | 0.35351 uA | tt | ext | met |
-| pgood_low_slow_charge (project) | at most 10 % | 0.65422 % | ss_cold, 60 ms ramp | ext | met |
-| pgood_low_leaky_fuse (project) | at most 10 % | 0.22273 % | ff_hot, 0.1 ms ramp | ext | met |
-| pgood_low_falling (project) | at most 10 % | 0.049327 % | ff_hot | ext | met |
-| detector_floor (project) | at most 0.80 V | 0.75517 V | ff_hot | ext | met |
-| reference_drift (project) | at most 100 ppm/K | 30.413 ppm/K | ff_hot | ext | met |
-| array_model (project) | at most 20 % | 7.2295 % | ff_hot | sch | met |
-| comparator_margin (project) | at least 18.5 mV | 98.393 mV | ff_hot | ext | met |
-| limiter_current (project) | at most 15 uA | -2838.2 uA | ss_cold | ext | met |
-| limiter_leakage (project) | at most 20 nA | 13.816 nA | ff_hot | ext | met |
-| pgood_low_light_load (project) | at most 10 % | 8.6016 % | ff_hot, 20 us ramp | ext | met |
-| switch_drop (project) | at most 10 mV | 9.422 mV | ss_cold | sch | met |
-| switch_leakage (project) | at most 50 nA | 2.6327 nA | ff_hot | sch | met |
-| lv_rating (project) | at most 1.32 V | 1.2116 V | ss_cold | ext | met |
-| reference_loop_gain (project) | at least 6 dB | 8.6647 dB | ff_hot | ext | met |
-| reference_kick_overshoot (project) | at most 20 % | 0.097623 % | ff_hot | ext | met |
-| reference_kick_settling (project) | at most 10 us | 5.5572 us | ss_cold | ext | met |
-| hysteresis_core (core.toml) | at least 60 mV | met at all three | - | ext | met |
-| pgood_single_edge (core.toml) | at most 1 edge | met at all three | - | ext | met |
+<!-- results begin -->
+<!-- results end -->
 
 Notes on the table, from the same run unless named:
 
