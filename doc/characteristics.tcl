@@ -570,8 +570,8 @@ proc ::characteristics::blocks {label folder rows pendingList} {
         {Row Kind Limit Worst Where Typical Source Status} $rows]
 
     set open {}
-    lappend open "The following items stood in the pending list of the checkout of that run," \
-        "each with its reason." ""
+    lappend open "The following items stand in the pending list (signoff/pending) of the" \
+        "checkout that these tables were generated in, each with its reason." ""
     set pendingRows {}
     foreach {key reason} $pendingList {
         lappend pendingRows [list $key $reason]
