@@ -552,6 +552,18 @@ proc ::characteristics::list_table {widths header rows} {
     return [join $lines \n]
 }
 
+# The text of 'path' with 'block' in place of what stands between the line
+# 'begin' and the line 'end'.
+proc ::characteristics::between {path text begin end block} {
+    set first [string first $begin\n $text]
+    set last  [string first \n$end $text]
+    if {$first < 0 || $last < $first} {
+        error "$path has no '$begin' and '$end' markers"
+    }
+    return [string cat [string range $text 0 [expr {$first + [string length $begin]}]] \
+        $block [string range $text $last end]]
+}
+
 # The two tables, each with the sentences that introduce it.
 proc ::characteristics::blocks {label folder rows pendingList} {
     set table {}
@@ -594,15 +606,7 @@ proc ::characteristics::write {path label folder rows pendingList} {
     if {[file exists $path]} {
         set text [slurp $path]
         foreach {marker block} [list characteristics $table {open items} $open] {
-            set begin ".. $marker begin"
-            set end   ".. $marker end"
-            set first [string first $begin\n $text]
-            set last  [string first \n$end $text]
-            if {$first < 0 || $last < $first} {
-                error "$path has no '$begin' and '$end' markers"
-            }
-            set text [string cat [string range $text 0 [expr {$first + [string length $begin]}]] \
-                \n $note \n\n $block \n\n [string range $text [expr {$last + 1}] end]]
+            set text [between $path $text ".. $marker begin" ".. $marker end" \n$note\n\n$block\n]
         }
     } else {
         set title "pop-rail electrical characteristics"
@@ -626,16 +630,7 @@ proc ::characteristics::readme {path label rows} {
     foreach cells $rows {
         lappend lines "| [join [lmap cell $cells {string map {| \\|} $cell}] { | }] |"
     }
-    set text [slurp $path]
-    set begin "<!-- results begin -->"
-    set end   "<!-- results end -->"
-    set first [string first $begin\n $text]
-    set last  [string first \n$end $text]
-    if {$first < 0 || $last < $first} {
-        error "$path has no '$begin' and '$end' markers"
-    }
-    set text [string cat [string range $text 0 [expr {$first + [string length $begin]}]] \
-        [join $lines \n] [string range $text $last end]]
+    set text [between $path [slurp $path] "<!-- results begin -->" "<!-- results end -->" [join $lines \n]]
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
