@@ -241,6 +241,30 @@ Result
    Kept. The run still takes about five times the 1-minute budget of
    the architecture. Where its steps go was not split further.
 
+Attempt 8: a node shunt or a looser abstol in place of trtol = 1
+-----------------------------------------------------------------
+
+Tried
+   The ripple deck of the CI run of 4c35d94 at ff_hot, run by ngspice alone
+   through the precharge to 92 us without trtol = 1, with abstol = 1e-12 in
+   place of the sign-off's 1e-14 (0.1 and 0.5 us step limits), and with
+   rshunt = 1e13 ohm and 1e12 ohm on every node.
+
+Figure
+   Every variant stopped between 74.27 and 74.45 us with 'timestep too
+   small' in the diode dinner of the first stage's isolation box
+   (xdut.xrect.xiso1.xdpwdnw), as VLOAD begins to rise under the soft
+   start. That diode runs from the stage's p-well at VSS to its rail V1,
+   which floats on leakage with the carrier off, and its model has a
+   high-injection knee of 100 nA. The deck with trtol = 1 passed the same
+   point in 23.6 CPU-s.
+
+Run
+   /tmp/m0/rp (variants A to H), 2026-12-25.
+
+Result
+   Not kept. The ripple run keeps trtol = 1.
+
 3 Results
 =========
 
