@@ -8,7 +8,7 @@ CORNER  ?= tt
 BENCH   ?= powerup
 CORES   ?= $(shell nproc)
 
-.PHONY: all main sim offset crossings limitstep netlists layout model rules test signoff pending check clean
+.PHONY: all main sim offset crossings limitstep coldstart netlists layout model rules test signoff pending check clean
 
 all: check
 
@@ -38,6 +38,16 @@ limitstep: netlists layout
 	for corner in tt ss_cold ff_hot; do \
 	    signoff sim crossings/crossings.toml limitstep --corner $$corner --out build/sim/limitstep_$$corner || exit 1; \
 	done
+
+# The whole macro started from 0 V by the carrier at -10 dBm on a 1 nF store,
+# about two CPU-hours a corner, outside CI. The three corners run side by side.
+coldstart: netlists layout model
+	@mkdir -p build/sim; status=0; pids=""; for corner in tt ss_cold ff_hot; do \
+	    signoff sim crossings/crossings.toml coldstart --corner $$corner --out build/sim/coldstart_$$corner \
+	        > build/sim/coldstart_$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in tt ss_cold ff_hot; do tail -n 8 build/sim/coldstart_$$corner.log; done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Generated netlists

@@ -12,6 +12,8 @@ namespace eval ::poprail::ripple {
     variable after   300e-9    ;# s, run after the enable
     variable edge    100e-12   ;# s, enable edge
     variable up      0.020     ;# V, largest VSTORE - VLOAD before the enable
+    variable low     0.40      ;# V, precharge window for the early share
+    variable high    1.07      ;# V
 }
 
 # The carrier is off and a bench switch charges the 1 uF store to 1.20 V
@@ -94,10 +96,23 @@ renable  enable en 1k
     }
     set share [::poprail::wave::ratio $pgood $supply]
 
+    # Early share over the precharge, up to the rail's first pass of 1.07 V
+    set crossed [::poprail::wave::crossing $times $supply $::poprail::ripple::high rise]
+    if {$crossed eq {}} {
+        error "VSTORE never passed $::poprail::ripple::high V in the precharge"
+    }
+    set rising [::poprail::wave::window $times $supply [lindex $times 0] $crossed]
+    set early {}
+    foreach output [list $pgood $vload] {
+        set part [::poprail::wave::ratio [lrange $output 0 [llength $rising]-1] $rising]
+        lappend early [::poprail::wave::gated_max $part $rising $::poprail::ripple::low $::poprail::ripple::high]
+    }
+
     ::poprail::bench::figure code        $code
     ::poprail::bench::figure precharge_us [expr {1e6 * $opened}]
     ::poprail::bench::figure vpp_mv      [expr {1e3 * [::poprail::wave::peak_to_peak $times $supply $on $stop]}]
     ::poprail::bench::figure pgood_edges [::poprail::wave::edges $times $share 0.5 $on]
     ::poprail::bench::figure stage_edges [::poprail::wave::edges $times $stage 0.0 $on]
     ::poprail::bench::figure margin_mv   [expr {1e3 * [::poprail::wave::minimum $times $margin $on $stop]}]
+    ::poprail::bench::figure early_pct   [expr {100.0 * [::poprail::wave::worst $early max]}]
 }

@@ -48,6 +48,22 @@ test crossing-rise-fall {rising and falling crossings are told apart} -body {
          [::poprail::wave::crossing $times $values 0.5 rise 1.0]
 } -result {0.5 1.5 2.5}
 
+test rise-after-known {first time at or above a level after a start} -body {
+    set times  {0 1 2 3 4}
+    set values {0.8 0.2 0.2 1.0 1.0}
+    list [::poprail::wave::rise_after $times $values 0.6 0] \
+         [::poprail::wave::rise_after $times $values 0.6 1] \
+         [::poprail::wave::rise_after $times $values 0.6 3.5]
+} -result {0 2.5 3.5}
+
+test rise-after-never {a level never reached after the start gives none} -body {
+    ::poprail::wave::rise_after {0 1 2 3} {1.0 0.0 0.2 0.1} 0.5 1
+} -result {}
+
+test rise-after-outside {a start outside the waveform fails} -body {
+    ::poprail::wave::rise_after {0 1 2} {0 1 1} 0.5 5
+} -returnCodes error -match glob -result {time 5 lies outside*}
+
 test edges-count {edges after a time} -body {
     set times  {0 1 2 3 4 5}
     set values {0 1 0 1 1 1}

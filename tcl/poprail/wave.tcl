@@ -146,6 +146,18 @@ proc ::poprail::wave::threshold {times supply output {from -1e30}} {
     return [value_at $times $supply $edge]
 }
 
+# Time at which 'values' is first at or above 'level' at or after 'from':
+# 'from' itself where it is already there, else its next rising crossing.
+proc ::poprail::wave::rise_after {times values level from} {
+    if {[llength $times] < 2 || $from < [lindex $times 0] || $from > [lindex $times end]} {
+        error "time $from lies outside the waveform"
+    }
+    if {[value_at $times $values $from] >= $level} {
+        return $from
+    }
+    return [crossing $times $values $level rise $from]
+}
+
 # Number of crossings of level, either way, at or after 'from' (crossing times
 # interpolated between samples).
 proc ::poprail::wave::edges {times values level {from -1e30}} {
