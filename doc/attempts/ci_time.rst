@@ -265,6 +265,32 @@ Run
 Result
    Not kept. The ripple run keeps trtol = 1.
 
+Attempt 9: ripple's option change at a pause, on the bench itself
+-----------------------------------------------------------------
+
+Tried
+   Attempt 2 on the ripple bench itself: the run paused halfway between the
+   precharge switch opening and the ring's enable, took `option trtol=7`
+   and resumed, so that the ring would run at the default tolerance while
+   the precharge kept trtol = 1.
+
+Figure
+   The run at tt took 1623.6 CPU-s (1620.4 s user, 3.2 s system) against
+   1545.5 CPU-s before, with vpp_mv 1.0638 against 1.0639 mV and
+   margin_mv 103.18 mV as before. A small RC deck again took 186 steps
+   with and without the option at the pause, and 91 with trtol = 7 set
+   before the run.
+
+Run
+   ripple at tt, build/sim/ripple_split_tt, 2026-12-25, and the RC deck
+   in /tmp/trt, ngspice alone.
+
+Result
+   Not kept, for the reason found in attempt 2. A pre-charge run and a
+   separate ring run from its state were not tried, because the array's
+   NQS card keeps its channel charge inside the device, where no .ic
+   reaches it.
+
 3 Results
 =========
 
