@@ -8,6 +8,11 @@ lsw  load switch drop, leakage, driver current, turn-on and READY gating
 .param rlogic = 20k
 .param tedge  = 2u
 
+* With the MIM on VLOAD the operating point of the eight switches together
+* takes more than the default 100 Newton iterations, and a failed one would
+* leave the store of the closing test empty.
+.option itl1=500
+
 * ------------------------------------------------------------------------------
 * Drop at 200 uA from VSTORE = 1.00 V
 * ------------------------------------------------------------------------------

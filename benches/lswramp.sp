@@ -1,6 +1,6 @@
 lswramp  PGOOD and VLOAD on a fast rise of VSTORE into a light CMOS load
 * ==============================================================================
-* lswramp.sp  load switch and PGOOD on a fast ramp, 5 pF load
+* lswramp.sp  load switch and PGOOD on a fast ramp, ring load
 * ==============================================================================
 
 .include $ROOT/circuits/core.sp
@@ -13,14 +13,17 @@ lswramp  PGOOD and VLOAD on a fast rise of VSTORE into a light CMOS load
 * Detector core, array and switch behind the bond wire
 * ------------------------------------------------------------------------------
 * VSTORE rises from 0 to 1.20 V in {ramp_us} and holds there for 100 us, long
-* enough for READY at ss_cold. VLOAD carries 5 pF and no resistor, as a CMOS
-* load that draws nothing while it is off.
+* enough for READY at ss_cold. VLOAD carries the idle ring's capacitance and
+* no resistor, as a CMOS load that draws nothing while it is off. The ring
+* with EN low presents 0.13 pF to VLOAD up to 0.1 V at tt and ss_cold (1 MHz,
+* small signal), where VLOAD must stay below 10% of VSTORE, and 0.54 pF at
+* 1.2 V, so the smallest figure is taken.
 vsupply  supply 0 pwl(0 0 {ramp_us * 1u} 1.2)
 lbond    supply vstore 5n
 xarray   vstore 0 array
 xcore    vstore 0 pgood ready vref ltap ilim trim4 trim3 trim2 trim1 trim0 core
 xlsw     vstore 0 vload pgood ready lsw
-xcload   vload  0 cap_cmim w=57.7u l=57.7u                                   ; 5 pF
+xcload   vload  0 cap_cmim w=9.3u l=9.3u                                     ; 0.13 pF, the idle ring at VLOAD up to 0.1 V
 xcw_pgood pgood 0 cparasitic c=10f
 xcw_ready ready 0 cparasitic c=10f
 rtrim4   vstore trim4 100k

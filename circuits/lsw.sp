@@ -33,6 +33,17 @@ xm_dng  soft   PGOOD  mid    VSS    sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.
 xm_dnr  mid    READY  VSS    VSS    sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; matches xm_dng
 
 * ------------------------------------------------------------------------------
+* VLOAD hold-down
+* ------------------------------------------------------------------------------
+* The pass device couples a rise of VSTORE into VLOAD through its drain
+* junction and overlap, 0.3 to 0.4 pF, and below 0.5 V no pull-down conducts
+* enough to carry that displacement current. The MIM divides the coupling
+* down whatever the load, and the NMOS, gated by the pass gate, then drains
+* VLOAD while the switch is open and is off once the gate is low.
+xm_hold VLOAD  gate   VSS    VSS    sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; beats the pass leakage from 0.4 V at ff_hot
+xc_load VLOAD  VSS    cap_cmim w=68.3u l=68.3u                                                       ; 7 pF, coupling near 5% into no load
+
+* ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 xcw_gate gate  VSS    cparasitic c=20f                                                               ; route along the pass array
