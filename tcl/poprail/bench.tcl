@@ -214,6 +214,36 @@ proc ::poprail::bench::trimmed_detector {} {
 }
 
 # ------------------------------------------------------------------------------
+# Power-up on the carrier
+# ------------------------------------------------------------------------------
+
+# PGOOD's rising edge after the bench charger opened at 'opened', with the
+# carrier alone charging the store. Returns the edge's time, VSTORE there and
+# VSTORE as the charger opened. An edge before the charger opened, or less
+# than 'alone' volts above its last level, is an error, because the figure
+# would then be the charger's and not the carrier's.
+proc ::poprail::bench::carrier_edge {times supply pgood opened alone} {
+    if {![string is double -strict $opened] || ![string is double -strict $alone]} {
+        error "opening time '$opened' or rise '$alone' is not a number"
+    }
+    set share [::poprail::wave::ratio $pgood $supply]
+    set edge  [::poprail::wave::crossing $times $share 0.5 rise [lindex $times 0]]
+    if {$edge eq {}} {
+        error "PGOOD never rose with the carrier on"
+    }
+    if {$edge < $opened} {
+        error "PGOOD rose while the bench charger still held the store"
+    }
+    set released [::poprail::wave::value_at $times $supply $opened]
+    set level    [::poprail::wave::value_at $times $supply $edge]
+    if {$level - $released < $alone} {
+        error [format "PGOOD rose %.2f mV above the charger's last level, before the carrier alone had charged %.1f mV" \
+            [expr {1e3 * ($level - $released)}] [expr {1e3 * $alone}]]
+    }
+    return [list $edge $level $released]
+}
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
