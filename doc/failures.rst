@@ -1110,3 +1110,54 @@ Cause
 
 Fix
    The powerup deck keeps the sign-off's reltol = 1e-4.
+
+10 Faults met in the switch and powerup repairs
+===============================================
+
+10.1 VLOAD coupled up behind the open switch
+--------------------------------------------
+
+Symptom
+   In the ripple run's precharge, VSTORE rises from 0 to 1.2 V in about
+   40 us with the idle ring on VLOAD and PGOOD low. VLOAD followed it to
+   47.6 % of VSTORE at tt between 0.40 and 1.07 V (a copy of that
+   precharge without the running ring, extracted core, the other blocks as
+   schematics, 2026-12-25). lswramp, with 5 pF on VLOAD, read 6.4 %.
+
+Cause
+   The pass device's drain junction and overlap to its VSTORE well and
+   gate couple 0.3 to 0.4 pF from VSTORE into VLOAD. The idle ring presents
+   only 0.13 pF at VLOAD below 0.1 V, and a CMOS load has no path to VSS,
+   so VLOAD follows the capacitive divider from the first millivolts. A
+   pull-down cannot carry that displacement current while VSTORE is below
+   about 0.5 V. An hv NMOS of 1 x 1 um with 0.4 V on its gate conducts
+   27 pA at ss_cold, a thousand times less than a 20 us ramp drives
+   through the coupling.
+
+Fix
+   A 7 pF MIM from VLOAD to VSS in the switch divides the coupling to about
+   5 % of VSTORE whatever the load, and an hv NMOS (2 x 1 um) gated by the
+   pass gate drains VLOAD while the switch is open. It outruns the pass
+   device's leakage from VSTORE = 0.4 V at every corner and is off once the
+   gate is low, so it draws nothing while the switch is on. The copy of the
+   precharge now reads 4.4 % at tt, 4.2 % at ss_cold and 4.1 % at ff_hot,
+   and lswramp with the ring's 0.13 pF in place of 5 pF reads a VLOAD share
+   of at most 5.9 % (ff_hot, 20 us ramp).
+
+10.2 Operating point of the switch testbench lost
+-------------------------------------------------
+
+Symptom
+   With the MIM on VLOAD, the lsw testbench at tt printed no vstore_min_v.
+   Its log showed gmin and source stepping failed, then a transient
+   operating point, which left the 5 nF store of the closing test empty.
+
+Cause
+   The eight switches of the deck together need more than the default 100
+   Newton iterations for their operating point once each VLOAD carries the
+   MIM's series node. Without any one of the second, fifth, seventh or
+   eighth switch it converges.
+
+Fix
+   The testbench raises itl1 to 500, and the operating point converges
+   directly at every corner.
