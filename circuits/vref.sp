@@ -74,15 +74,16 @@ xm_su2  su     sb     VSS    VSS    sg13_hv_nmos w=0.3u l=1u ng=1 as=0.1p ad=0.1
 * ------------------------------------------------------------------------------
 * T charges with the reference's current less a ratioed copy, and only once
 * the start-up has let go and VSTORE is high enough, so READY follows both by
-* about 25 us, several time constants of VREF.
+* about 25 us, several time constants of VREF. Below the detector's floor the
+* supply sense raises LOW, which clears T and pulls READY down at once.
 xm_tpc  t      VSS    tc     VSTORE sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; supply gate, protects xm_tp
 xm_tn   t      a      VSS    VSS    sg13_hv_nmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; quarter of xm_a
 xm_tkc  t      VSTORE tk     VSS    sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; shields xm_tk
 xm_tk   tk     VSS    VSS    VSS    sg13_lv_nmos w=0.3u l=4u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u    ; leakage keeper
 xm_tr   t      sb     VSS    VSS    sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; clears T during start-up
 xm_tv   t      d      VSS    VSS    sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u  ; clears T at low VSTORE
-xm_tl   t      low    VSS    VSS    sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; clears T below the floor
-xm_rd   READY  low    VSS    VSS    sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; beats READY's 11 nA pull-up
+xm_tl   t      low    VSS    VSS    sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; clears T within 1 us at 0.70 V, ss
+xm_rd   READY  low    VSS    VSS    sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; beats READY's pull-up at 0.65 V, ss
 xc_t    t      VSS    cap_cmim w=13u l=13u                                                            ; delay
 
 * D is pulled up by a copy of the reference's current and pulled down by two
@@ -106,26 +107,29 @@ xm_i2n  READY  rb     VSS    VSS    sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.
 * ------------------------------------------------------------------------------
 * Supply sense
 * ------------------------------------------------------------------------------
-* Five lv PMOS diodes, each in its own well, put G1 at a fifth of VSTORE with
-* no reference and no trim in the ratio. The hv PMOS sees four fifths of
-* VSTORE and the lv stack one fifth, so the hv PMOS loses once VSTORE is
-* below about two thresholds, near 0.78 V at every corner. On a fast fall G1
-* lags VSTORE and the trip comes earlier, while the hv gates that turn the
-* switch off still have drive. A high LOW shorts half the stack, which gives
+* Five lv PMOS diodes, each in its own well, hold G1 at a fifth of VSTORE
+* with no reference and no trim code in the ratio. The hv PMOS sees four
+* fifths of VSTORE and the lv stack one fifth, so OK falls and LOW rises once
+* VSTORE is below roughly one hv and one lv threshold, 0.70 to 0.76 V on a
+* slow fall. The capacitor holds G1 through a fast fall, so the stack wins
+* earlier (0.90 V at tt on a fall of 70 mV/us) while the hv gates that open
+* the switch still have drive. A high LOW shorts half the stack, which gives
 * hysteresis and a clean edge.
-xs_d5   VSTORE g4     g4     VSTORE sg13_lv_pmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  ; long, about 1 nA at 1.20 V
-xs_d4   g4     g3     g3     g4     sg13_lv_pmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xs_d3   g3     g2     g2     g3     sg13_lv_pmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xs_d2   g2     g1     g1     g2     sg13_lv_pmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xs_d1   g1     VSS    VSS    g1     sg13_lv_pmos w=0.3u l=10u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-xs_sp   ok     g1     VSTORE VSTORE sg13_hv_pmos w=1u l=8u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; sets the trip against the stack
+xs_d5   VSTORE g4     g4     VSTORE sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 4 nA at 1.20 V, settles G1 in 3 us
+xs_d4   g4     g3     g3     g4     sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs_d3   g3     g2     g2     g3     sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs_d2   g2     g1     g1     g2     sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs_d1   g1     VSS    VSS    g1     sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs_c    g1     VSS    cap_cmim w=16u l=16u                                                            ; 0.4 pF, holds G1 for some 3 us at tt
+xs_sp   ok     g1     VSTORE VSTORE sg13_hv_pmos w=1u l=2.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; sets the slow trip below the floor at ss
 xs_snc  ok     VSTORE sc     VSS    sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u ; shields the lv stack
-xs_sn1  sc     g1     s1     VSS    sg13_lv_nmos w=3u l=10u   ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; long, static current
-xs_sn2  s1     g1     s2     VSS    sg13_lv_nmos w=3u l=10u   ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xs_sn3  s2     g1     s3     VSS    sg13_lv_nmos w=3u l=10u   ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xs_sn4  s3     g1     VSS    VSS    sg13_lv_nmos w=3u l=10u   ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xs_hy   s2     low    VSS    VSS    sg13_hv_nmos w=1u l=0.5u   ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; hysteresis
-xs_ip   low    ok     VSTORE VSTORE sg13_hv_pmos w=2u l=0.5u   ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; skewed toward LOW high
-xs_in   low    ok     VSS    VSS    sg13_hv_nmos w=0.3u l=2u   ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+xs_sn1  sc     g1     s1     VSS    sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; stack of four, 19 nA at 1.20 V
+xs_sn2  s1     g1     s2     VSS    sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs_sn3  s2     g1     s3     VSS    sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs_sn4  s3     g1     VSS    VSS    sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs_hy   s2     low    VSS    VSS    sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; far below the stack when on
+xs_ip   li     ok     VSTORE VSTORE sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; lv, so LOW rises before OK reaches 0.3 V at ss
+xs_ipc  low    VSS    li     VSTORE sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; shields xs_ip
+xs_in   low    ok     VSS    VSS    sg13_hv_nmos w=0.3u l=1u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u    ; weak, light load on OK
 
 .ends vref
