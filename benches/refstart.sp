@@ -47,6 +47,26 @@ if (vfinal gt 0.2) and (rfinal gt 0.9 * vsupply) and (tlast lt 280u)
 else
   echo "refstart: VREF never settled or READY never rose, no figures"
 end
+destroy all
+
+* ------------------------------------------------------------------------------
+* READY on a fast ramp to 1.45 V
+* ------------------------------------------------------------------------------
+* The rail rises in 3 us to the level at which a clamp holds it before READY.
+* The figure is READY's delay from VSTORE passing 0.80 V, and VREF must be
+* within 1 % of its final value when READY is half way up.
+alter @vstore[pwl] = [ 0 0 3u 1.45 ]
+tran 20n 200u 0 50n uic
+meas tran tfloor when v(vstore)=0.8 rise=1
+meas tran thalf when v(ready)=0.725 rise=1
+meas tran vlast avg v(vref) from=190u to=200u
+meas tran vathalf find v(vref) at=thalf
+if (thalf gt tfloor) and (vlast gt 0.2) and (abs(vathalf - vlast) lt 0.01 * vlast)
+  let ready_fast_us = (thalf - tfloor) * 1e6
+  print ready_fast_us
+else
+  echo "refstart: READY never rose on the fast ramp, or VREF was not settled, no figure"
+end
 .endc
 
 .end

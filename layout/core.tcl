@@ -674,12 +674,19 @@ foreach track $taken {
 }
 set shield [list $sy $sx1 $sx2]
 lappend taken $shield
+# Node A of the reference goes first and keeps the levels beside it free, so
+# the tracks of B and TC, which swing with VSTORE, couple nothing into it.
+# Their 95 fF to A once doubled the reference's start-up at ss, 0 C.
+set quiet [concat [lsearch -all -inline -index 0 -exact $quiet xvref.a] [lsearch -all -inline -index 0 -not -exact $quiet xvref.a]]
 foreach interval $quiet {
     lassign $interval net left right
     set start [skyline $left $right 0]
     if {[overlaps $shield $left $right]} {set start [expr {max($start, $sy + $track_pitch)}]}
     lassign [lindex [pack [list $interval] $start $track_pitch taken] 0] net ty
     dict set tracks 1,$net [list $ty $left $right]
+    if {$net eq "xvref.a"} {
+        lappend taken [list [expr {$ty - $track_pitch}] $left $right] [list [expr {$ty + $track_pitch}] $left $right]
+    }
 }
 set top_below [tcl::mathfunc::max {*}[lmap track $taken {lindex $track 0}]]
 
