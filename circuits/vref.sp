@@ -110,9 +110,9 @@ xm_i2n  READY  rb     VSS    VSS    sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.
 * Five lv PMOS diodes, each in its own well, hold G1 at a fifth of VSTORE
 * with no reference and no trim code in the ratio. The hv PMOS sees four
 * fifths of VSTORE and the lv stack one fifth, so OK falls and LOW rises once
-* VSTORE is below roughly one hv and one lv threshold, 0.70 to 0.76 V on a
+* VSTORE is below roughly one hv and one lv threshold, 0.74 to 0.76 V on a
 * slow fall. The capacitor holds G1 through a fast fall, so the stack wins
-* earlier (0.90 V at tt on a fall of 70 mV/us) while the hv gates that open
+* earlier (0.81 V at tt on a fall of 70 mV/us) while the hv gates that open
 * the switch still have drive. A high LOW shorts half the stack, which gives
 * hysteresis and a clean edge.
 xs_d5   VSTORE g4     g4     VSTORE sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 4 nA at 1.20 V, settles G1 in 3 us

@@ -1110,3 +1110,139 @@ Cause
 
 Fix
    The powerup deck keeps the sign-off's reltol = 1e-4.
+
+9 Faults met in the reference repair
+====================================
+
+Each fault below was met while the supply sense, READY and the reference's
+start-up were repaired. Figures come from the extracted core with the
+schematic switch unless an entry says schematic, and each names its run
+folder under build/sim.
+
+9.1 PGOOD and the switch held through a fast fall
+-------------------------------------------------
+
+Symptom
+   With VSTORE falling from 1.20 to 0.50 V in 10 us, PGOOD stayed at
+   VSTORE and VLOAD at 0.475 V through the 50 us hold at tt, so the
+   brownout testbench read 100 % (run brown_tt0).
+
+Cause
+   READY holds its state on the charge of T, and its only reset ran
+   through the reference's own current, which collapses in the fall. The
+   comparator could not help either. Its bias diode lags the fall (IBIAS
+   0.58 V with VSTORE at 0.78 V), and VTAP lags VSTORE by 55 mV behind the
+   ladder's megohms, so it crossed VREF only near 0.79 V with no bias left.
+
+Fix
+   A supply sense of its own in circuits/vref.sp raises LOW below the
+   detector's floor. LOW clears T and pulls READY down directly, and READY
+   low takes PGOOD and the switch gate with it.
+
+9.2 Sense on a copy of the reference's current
+----------------------------------------------
+
+Symptom
+   The first sense kept the D node's copy of the reference's current on
+   after READY and added a READY pull-down on D. It passed the brownout
+   testbench on the schematic at tt (0.44 %) but read 100 % on the
+   extracted core at tt (run brown_tt1).
+
+Cause
+   Node A fell from 0.551 V to 0.431 V during the fall, which cut the
+   reference's current, and with it the copy, more than tenfold before D
+   could rise. The tracks of B (52 fF) and TC (43 fF) ran beside A and
+   dragged it down as they followed VSTORE.
+
+Fix
+   The sense takes no current from the reference (entry 9.1), and
+   layout/core.tcl keeps the tracks beside A free (entry 9.6).
+
+9.3 Ladder tap that moved with the trim code
+--------------------------------------------
+
+Symptom
+   A sense driven from the ladder's node N8 tripped at 0.62 V at code 0
+   and at 0.96 V at code 31 with PGOOD high (tt, schematic, DC sweep of the
+   ladder alone). At code 31 that lies above the rising threshold.
+
+Cause
+   N8 is 23 units above VSS out of a total that the trim code and the
+   hysteresis switch change by 40 %, and the trip scales with that share.
+
+Fix
+   The sense has its own divider of five lv PMOS diodes, each in its own
+   well, so its tap is a fixed fifth of VSTORE. It draws 4 nA at 1.20 V at
+   tt.
+
+9.4 Sense too slow at ss, 0 C
+-----------------------------
+
+Symptom
+   With the stack of four lv NMOS of 0.3/10 um, OK fell over tens of
+   microseconds at ss_cold and LOW rose only in the hold at 0.50 V, where
+   the hv inverter and the READY pull-down had no drive left (runs
+   brown_ss4 and brown_ss7).
+
+Cause
+   At one fifth of VSTORE the lv stack carries well under a nanoampere at
+   ss, 0 C, and the hv inverter on OK needed 0.65 V of gate drive.
+
+Fix
+   The stack is four lv NMOS of 1/1 um, the inverter's pull-up is an lv
+   PMOS behind an hv cascode, and the READY pull-down is 4/0.5 um, so READY
+   falls within 1 us once LOW rises at 0.70 V.
+
+9.5 Hold capacitor that lagged the slow fall at ss
+--------------------------------------------------
+
+Symptom
+   With 0.4 pF on the tap and a divider of 1/2 um diodes, READY fell at
+   0.848 V on the floor testbench's 1 mV/us fall at ss_cold (run
+   floor_ss9), above the floor row's 0.80 V.
+
+Cause
+   The divider carries picoamperes at ss, 0 C, so the tap lagged VSTORE
+   by some 20 mV even on the slow fall, and the stack won early.
+
+Fix
+   The diodes are 1/1 um and the stack's gates are a ninth of their former
+   area, so the tap follows a slow fall within a few millivolts. READY now
+   falls at 0.76 V at ss_cold (run floor_ss_cold_f).
+
+9.6 Reference start-up slowed by the tracks beside A
+----------------------------------------------------
+
+Symptom
+   The startup row read 47.5 us at ss_cold against the specification's
+   50 us on the drawn core, against 36.8 us on the schematic.
+
+Cause
+   The tracks of B and TC ran beside A for most of the row, 95 fF in all,
+   so A was pulled back as B fell during the start-up.
+
+Fix
+   layout/core.tcl routes A first in its channel and keeps the tracks on
+   either side of it free. A now couples 2.2 fF to B and nothing to TC,
+   and the startup row reads 38.2 us at ss_cold (run refstart_ss_a15).
+   The 25 us of the startup_margin row is still missed there (attempts on
+   reference settling, attempt 3).
+
+9.7 Switch left closed at ss, 0 C, on a fast fall
+-------------------------------------------------
+
+Symptom
+   The brownout testbench reads 104 % at ss_cold (run brownout_ss_cold_f):
+   VLOAD follows VSTORE into the hold, and READY falls only 52 us into it.
+
+Cause
+   The switch driver's hv PMOS pull-ups cannot lift the pass gate once
+   VSTORE is below about 0.8 V at ss, 0 C, because the gate is coupled to
+   VSTORE and falls with it. READY had to fall above 0.82 V to open the
+   switch (run brown_ss9), while the detector_floor row needs READY high
+   down to 0.80 V on a slow fall. The sense's own edge at ss is also slow,
+   because its stack carries a fraction of a nanoampere there.
+
+Fix
+   None in the core. The row stays open at ss_cold (attempts on the
+   brownout, attempts 1 to 3).

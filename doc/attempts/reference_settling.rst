@@ -111,3 +111,35 @@ layout without the 51 fF between A and B (run
 10 us stays unmet. A release that compares A with a replica of its own
 settled value, or a start-up current that scales with the loop's deficit,
 is the next step for the settling.
+
+5 Attempt 3: node A kept clear of B and TC
+==========================================
+
+The design review set a second margin row, startup_margin, at 25 us at
+every corner, and a run of 10 mismatch samples at ss_cold against the
+specification's 50 us. layout/core.tcl now routes node A first in its
+channel and keeps the tracks on either side of it free, which takes A's
+coupling to B from 52 fF to 2.2 fF and to TC from 43 fF to nothing.
+
+The table below gives the settling time to 1 % on the extracted core, with
+the run folders under build/sim.
+
+=====================================  ==========  =================  ==========
+Figure                                 tt          ss_cold            ff_hot
+=====================================  ==========  =================  ==========
+startup before (CI run of fe8e371)     23.1 us     47.5 us            9.6 us
+startup after, nominal                 21.7 us     38.2 us            see below
+startup after, 10 mismatch samples     not run     36.1 to 40.1 us    not run
+=====================================  ==========  =================  ==========
+
+The nominal runs are refstart_tt_a15 and refstart_ss_a15, the sampled run
+is refstart_ss_mc10 (sigma 1.4 us). The ff_hot figure is in
+refstart_ff_hot_f.
+
+At ss_cold the start-up sink lets go 12 us into the run with A at 0.47 V,
+and the loop then climbs to its final 0.61 V on its own currents over some
+25 us. The schematic takes 36.8 us there as well, so the remaining time is
+the circuit's and not the layout's. startup_margin stays missed at
+ss_cold. A start-up current that scales with the loop's deficit, or a
+release that compares A with a replica of its settled value, is still the
+next step.
