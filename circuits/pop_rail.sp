@@ -22,5 +22,7 @@ xcore   VSTORE VSS PGOOD READY VREF LTAP ILIM TRIM4 TRIM3 TRIM2 TRIM1 TRIM0  cor
 * ------------------------------------------------------------------------------
 xcw_pgood PGOOD VSS cparasitic c=10f
 xcw_ready READY VSS cparasitic c=10f
+xcw_vref  VREF  VSS cparasitic c=15f
+xcw_ilim  ILIM  VSS cparasitic c=15f
 
 .ends pop_rail
