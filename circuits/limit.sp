@@ -64,7 +64,7 @@ xm_i2p  RSQ    RDN    VSTORE VSTORE sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34
 * ------------------------------------------------------------------------------
 * An lv PMOS opens within 0.4 V of VSTORE. The hv cascode with its gate on VSS
 * keeps its drain above 0.5 V.
-xm_dr   p2     o1     VSTORE VSTORE sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; as xm_clp, 140 nA at 250 uA of shunt  
+xm_dr   p2     o1     VSTORE VSTORE sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; as xm_clp, 140 nA at 250 uA of shunt
 xm_drc  g      VSS    p2     VSTORE sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; as wide as xm_dr
 xr_g    g      VSS    VSS    rhigh w=0.5u l=2125.2u                                                     ; about 6 Mohm, shunt off below 0.1 uA
 
