@@ -35,6 +35,13 @@ namespace eval ::poprail::bench {}
     }
     ::poprail::spice::stop $session
 
+    # limiter knee at the trimmed code, a second deck of the same run
+    set session [::poprail::bench::session knee "limiter knee at the trimmed code" {} \
+        [::poprail::knee::body [::poprail::bench::trim_lines $code vstore]]]
+    set knee [::poprail::knee::run $session $folder]
+    ::poprail::spice::stop $session
+    ::poprail::bench::figure knee_v $knee
+
     ::poprail::bench::figure untrimmed_v  $untrimmed
     ::poprail::bench::figure code         $code
     ::poprail::bench::figure code_margin  [::poprail::trim::margin $code]
