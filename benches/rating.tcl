@@ -17,6 +17,24 @@ proc macro_body {profile} {
     return [::poprail::bench::supplied_body $profile [::poprail::bench::trim_lines 16 vstore]]
 }
 
+# The macro from 0 V on 250 uA, the carrier's current at 0 dBm, into the
+# array and 1 nF behind the bond wire, carrier off, as in the start-clamp
+# testbench.
+proc clamp_body {} {
+    return [string cat {
+irect    0      vstore pwl(0 0 1u 250u)
+lbond    vstore store  5n
+cstore   store  storex 1n
+resr     storex 0      20m
+vsource  src    0      0
+rsourcep src    srcp   25
+rsourcen src    srcn   25
+xmatch   srcp   srcn   rfp rfn lmatch
+xdut     rfp rfn vstore 0 vload pgood trim4 trim3 trim2 trim1 trim0 pop_rail
+rload    vload  0      100k
+} [::poprail::bench::trim_lines 16 vstore]]
+}
+
 # The rectifier alone at 0 dBm (0.632 V peak differential EMF into 50 ohm)
 # with the rail held at 1.50 V and its stages started at their shares of it.
 # The run starts from an operating point under these .ic lines, not from
@@ -115,6 +133,11 @@ proc carried {data} {
     set found [run_case triangle "rating: triangle to 1.50 V" $macro $body \
         100n 600u 0.5u uic {v(pgood) v(vstore)} switched]
     lappend cases triangle $found
+
+    # start from 0 V on 250 uA into 1 nF, held by the start-up clamp
+    set found [run_case clamp "rating: start on 250 uA into 1 nF" $macro [clamp_body] \
+        20n 250u 0.1u uic {v(pgood) v(vstore)} started]
+    lappend cases clamp $found
 
     # rectifier at 0 dBm into 1.50 V
     set found [run_case rect "rating: rectifier at 0 dBm into 1.50 V" {benches/loads/lmatch.sp} \
