@@ -1,4 +1,4 @@
-limit  net current into the rail held at 1.50 V with the carrier on, limiter leakage at 1.20 V
+limit  net current into the rail held at 1.50 V with the carrier on, limiter current at 1.20 V
 * ==============================================================================
 * limit.sp  shunt limiter testbench
 * ==============================================================================
@@ -10,7 +10,7 @@ limit  net current into the rail held at 1.50 V with the carrier on, limiter lea
 .param emf   = 0.2       ; peak differential EMF, 0.200 V is -10 dBm, 0.632 V is 0 dBm
 .param rsrc  = 50
 .param fc    = 900meg
-.param ton   = 150u      ; carrier start, after READY at every corner
+.param ton   = 200u      ; carrier start, after READY and the start-up clamp's release
 
 * Trapezoidal integration takes about a third fewer steps a carrier cycle
 * than the sign-off's gear for the same charge into the rail.
@@ -42,8 +42,12 @@ rtrim0   trim0  0     100k
 * ------------------------------------------------------------------------------
 * Limiter alone at 1.20 V, biased by its own core
 * ------------------------------------------------------------------------------
+* A second copy of the knee divider on its own gives the share of the
+* limiter's current that the divider draws.
 vleak    rail   0 pwl(0 0 10u 1.2)
 vpin     rail   pin 0
+vdiv     rail   divtop 0
+xdiv3    divtop divtap 0 limdiv
 xcore2   rail 0 pgood2 ready2 vref2 ltap2 ilim2 trim24 trim23 trim22 trim21 trim20 core
 xlimit2  pin 0 vref2 ltap2 ilim2 ready2 limit
 xcw_pg2  pgood2 0 cparasitic c=10f
@@ -55,7 +59,7 @@ rtrim21  trim21 0      100k
 rtrim20  trim20 0      100k
 
 .control
-save vsupply#branch vpin#branch v(pgood) v(vstore) v(ready2) v(rail)
+save vsupply#branch vpin#branch vdiv#branch v(pgood) v(vstore) v(ready2) v(rail)
 set inet_m10 = 1e30
 set inet_0   = 1e30
 
@@ -64,17 +68,17 @@ foreach power 0.200 0.632
     alterparam emf = $power
     reset
   end
-  tran 20p 150.3u 0 0.1u uic
+  tran 20p 200.3u 0 0.1u uic
 
   * The two halves of the last 100 ns must agree within 2% to count.
   let tend = time[length(time) - 1]
   let ifirst = 1e30
   let isecond = 1e30
   let pgend = 0
-  meas tran ifirst avg vsupply#branch from=150.2u to=150.25u
-  meas tran isecond avg vsupply#branch from=150.25u to=150.3u
-  meas tran pgend find v(pgood) at=150.0u
-  if tend > 150.299u
+  meas tran ifirst avg vsupply#branch from=200.2u to=200.25u
+  meas tran isecond avg vsupply#branch from=200.25u to=200.3u
+  meas tran pgend find v(pgood) at=200.0u
+  if tend > 200.299u
     if ifirst < 1e29
       if isecond < 1e29
         if abs(ifirst - isecond) < 0.02 * abs(isecond)
@@ -92,15 +96,22 @@ foreach power 0.200 0.632
     end
   end
 
+  * with and without the divider
   if $power lt 0.5
-    let ileak = 1e30
+    let itotal = 1e30
+    let idiv = 1e30
     let rdend = 0
-    meas tran ileak avg vpin#branch from=130u to=150u
-    meas tran rdend find v(ready2) at=130u
-    if ileak < 1e29
+    meas tran itotal avg vpin#branch from=180u to=200u
+    meas tran idiv avg vdiv#branch from=180u to=200u
+    meas tran rdend find v(ready2) at=180u
+    if (itotal < 1e29) and (idiv < 1e29)
       if rdend gt 1.0
-        let ileak_na = ileak * 1e9
-        print ileak_na
+        let iquiet_na = itotal * 1e9
+        let idiv_na = idiv * 1e9
+        let ileak_na = iquiet_na - idiv_na
+        print iquiet_na idiv_na ileak_na
+      else
+        echo "limit: READY is low at 1.20 V, no leakage figure"
       end
     end
   end
