@@ -12,10 +12,12 @@ hyst  PGOOD thresholds on a slow triangle at codes 0, 16 and 31
 * ------------------------------------------------------------------------------
 * Detector core and switch, TRIM through 100 kohm
 * ------------------------------------------------------------------------------
-* After a 150 us power-up hold at 1.20 V, VSTORE falls to 0.70 V and runs a
-* 1 mV/us triangle to 1.35 V and back. 0.70 V lies below the falling threshold
-* of code 31 at every corner.
-vstore   vstore 0 pwl(0 0 10u 1.2 150u 1.2 200u 0.7 210u 0.7 860u 1.35 1510u 0.7)
+* After a 150 us power-up hold at 1.20 V, VSTORE falls at 1 mV/us to 0.785 V
+* and runs a 1 mV/us triangle to 1.35 V and back. 0.785 V lies below the
+* falling threshold of code 31 at every corner (0.80 V at ff_hot) and above
+* the trip of the supply sense, so READY stays high and only the comparator
+* is timed.
+vstore   vstore 0 pwl(0 0 10u 1.2 150u 1.2 565u 0.785 575u 0.785 1140u 1.35 1705u 0.785)
 xcore    vstore 0 pgood ready vref ltap ilim trim4 trim3 trim2 trim1 trim0 core
 xlsw     vstore 0 vload pgood ready lsw
 xcw_pgood pgood 0 cparasitic c=10f
@@ -53,13 +55,13 @@ foreach code 0 16 31
     alter @rtrim0h[resistance] = 100k
     alter @rtrim0l[resistance] = 1e12
   end
-  tran 100n 1510u 0 0.5u uic
+  tran 100n 1705u 0 0.5u uic
   let half = 0.5 * v(vstore)
-  meas tran vrise find v(vstore) when v(pgood)=half rise=1 from=210u
-  meas tran vfall find v(vstore) when v(pgood)=half fall=1 from=860u
-  meas tran pg_start find v(pgood) at=210u
+  meas tran vrise find v(vstore) when v(pgood)=half rise=1 from=575u
+  meas tran vfall find v(vstore) when v(pgood)=half fall=1 from=1140u
+  meas tran pg_start find v(pgood) at=575u
   if pg_start gt 0.2
-    echo "hyst: PGOOD was high at 0.70 V at code $code, no figures"
+    echo "hyst: PGOOD was high at 0.785 V at code $code, no figures"
     quit 1
   end
   let hyst = vrise - vfall
@@ -80,7 +82,7 @@ end
 * ------------------------------------------------------------------------------
 * The latency runs from VTAP passing VREF to PGOOD at half of VSTORE, so the
 * ladder's own delay is not counted.
-alter @vstore[pwl] = [ 0 0 10u 1.2 150u 1.2 200u 0.7 210u 0.7 340u 1.35 ]
+alter @vstore[pwl] = [ 0 0 10u 1.2 150u 1.2 565u 0.785 575u 0.785 688u 1.35 ]
 set lmax = 0
 foreach code 31 16
   if $code eq 16
@@ -94,11 +96,11 @@ foreach code 31 16
     alter @rtrim0l[resistance] = 100k
   end
   save v(vstore) v(pgood) v(xcore.vtap) v(vref)
-  tran 20n 340u 0 0.1u uic
+  tran 20n 688u 0 0.1u uic
   let half = 0.5 * v(vstore)
   let over = v(xcore.vtap) - v(vref)
-  meas tran tcross when over=0 rise=1 from=210u
-  meas tran tedge when v(pgood)=half rise=1 from=210u
+  meas tran tcross when over=0 rise=1 from=575u
+  meas tran tedge when v(pgood)=half rise=1 from=575u
   let lat = (tedge - tcross) * 1e6
   echo "hyst: code $code latency $&lat us"
   if $code eq 31
