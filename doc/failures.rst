@@ -1246,3 +1246,42 @@ Cause
 Fix
    None in the core. The row stays open at ss_cold (attempts on the
    brownout, attempts 1 to 3).
+
+9.8 Comparator latency that timed READY's restart
+-------------------------------------------------
+
+Symptom
+   With the supply sense in place the hyst testbench read a latency of
+   45 us at code 31 at ss_cold, against 2.4 us before (runs hyst_ss_cold_f
+   and hyst_ss_cold_base). PGOOD rose at the same instant at codes 16 and 31.
+
+Cause
+   The testbench dropped VSTORE to 0.70 V, below the sense's trip, so READY
+   restarted and PGOOD waited for it. At ss, 0 C, the held tap makes the
+   trip some 30 mV higher already on a fall of 2 mV/us.
+
+Fix
+   benches/hyst.sp falls at 1 mV/us to 0.785 V, below the falling threshold
+   of code 31 at every corner and above the sense's trip. The latency reads
+   2.2, 2.6 and 1.8 us at tt, ss_cold and ff_hot, and the hysteresis row is
+   unchanged (runs hyst_tt_h, hyst_ss_cold_h and hyst_ff_hot_h).
+
+9.9 Slow-charge ramp stalled at ss, 0 C
+---------------------------------------
+
+Symptom
+   The rampup command testbench stops on its 60 ms ramp at ss_cold with
+   "timestep too small" in the rectifier's well diode
+   xdut.xrect.xiso1.xdpwdnw at 54.84 ms, with VSTORE at 1.096 V just below
+   PGOOD's edge (runs rampup_ss_cold_f, rampup_ss_cold_g and rampup_ss_a14).
+   The same testbench reads 0.654 % on fe8e371 (run rampup_ss_cold_base).
+   The 0.1 ms and 10 ms ramps and the other corners run.
+
+Cause
+   Not found. The sense's nodes were still when the step collapsed (OK at
+   1.094 V, LOW at 0 V, G1 at 0.219 V), and the rectifier's first stage sat
+   at 48 mV with the carrier off. A 12 % smaller hold capacitor did not
+   move the stall. It is the same collapse as in entries 1.6 and 7.1.
+
+Fix
+   None yet. pgood_low_slow_charge is unmeasured at ss_cold.
