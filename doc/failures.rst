@@ -1281,7 +1281,10 @@ Cause
    Not found. The sense's nodes were still when the step collapsed (OK at
    1.094 V, LOW at 0 V, G1 at 0.219 V), and the rectifier's first stage sat
    at 48 mV with the carrier off. A 12 % smaller hold capacitor did not
-   move the stall. It is the same collapse as in entries 1.6 and 7.1.
+   move the stall, and neither did deleting every device and capacitor of
+   the sense from the extracted netlist in a copy of the deck, so the
+   trigger lies in the new layout's parasitics elsewhere in the core. It is
+   the same collapse as in entries 1.6 and 7.1.
 
 Fix
    None yet. pgood_low_slow_charge is unmeasured at ss_cold.
