@@ -115,7 +115,7 @@ xm_i2n  READY  rb     VSS    VSS    sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.
 * earlier (0.81 V at tt on a fall of 70 mV/us) while the hv gates that open
 * the switch still have drive. A high LOW shorts half the stack, which gives
 * hysteresis and a clean edge.
-xs_d5   VSTORE g4     g4     VSTORE sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 4 nA at 1.20 V, settles G1 in 3 us
+xs_d5   VSTORE g4     g4     VSTORE sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 4 nA at 1.20 V, tt
 xs_d4   g4     g3     g3     g4     sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs_d3   g3     g2     g2     g3     sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs_d2   g2     g1     g1     g2     sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -123,7 +123,7 @@ xs_d1   g1     VSS    VSS    g1     sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34
 xs_c    g1     VSS    cap_cmim w=16u l=16u                                                            ; 0.4 pF, holds G1 for some 3 us at tt
 xs_sp   ok     g1     VSTORE VSTORE sg13_hv_pmos w=1u l=2.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; sets the slow trip below the floor at ss
 xs_snc  ok     VSTORE sc     VSS    sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u ; shields the lv stack
-xs_sn1  sc     g1     s1     VSS    sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; stack of four, 19 nA at 1.20 V
+xs_sn1  sc     g1     s1     VSS    sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; four in series, small static current
 xs_sn2  s1     g1     s2     VSS    sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs_sn3  s2     g1     s3     VSS    sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs_sn4  s3     g1     VSS    VSS    sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
