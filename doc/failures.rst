@@ -1283,8 +1283,10 @@ Cause
    at 48 mV with the carrier off. A 12 % smaller hold capacitor did not
    move the stall, and neither did deleting every device and capacitor of
    the sense from the extracted netlist in a copy of the deck, so the
-   trigger lies in the new layout's parasitics elsewhere in the core. It is
-   the same collapse as in entries 1.6 and 7.1.
+   trigger lies in the new layout's parasitics elsewhere in the core. The
+   largest such change is READY's coupling to VSTORE, 90 fF before and
+   8 fF now, but 80 fF put back between them in the copy did not move the
+   stall either. It is the same collapse as in entries 1.6 and 7.1.
 
 Fix
    None yet. pgood_low_slow_charge is unmeasured at ss_cold.
