@@ -8,7 +8,7 @@ limitstep  rail on a 50 nF bench store at 0 dBm from 1.42 V, limiter settling
 .include $ROOT/benches/loads/lmatch.sp
 
 .param emf  = 0.632      ; 0 dBm available
-.param ton  = 120u       ; carrier start, after READY at every corner
+.param ton  = 160u       ; carrier start, after READY and the start-up clamp's release
 
 * ------------------------------------------------------------------------------
 * Macro at code 16 on a 50 nF store, VLOAD open
@@ -27,7 +27,7 @@ lbond    vstore store 5n
 cstore   store  storex 50n
 resr     storex 0 20m
 vcharge  charge 0 pwl(0 0 10u 1.42)
-vopen    open   0 pwl(0 1 119u 1 119.01u 0)
+vopen    open   0 pwl(0 1 159u 1 159.01u 0)
 scharge  charge store open 0 charger
 .model charger sw vt=0.5 vh=0.1 ron=10 roff=1e12
 rtrim4   vstore trim4 100k
@@ -38,7 +38,7 @@ rtrim0   trim0  0     100k
 
 .control
 save v(vstore) v(xdut.ready)
-tran 20p 150u 0 20n uic
+tran 20p 190u 0 20n uic
 
 * ------------------------------------------------------------------------------
 * Peak and settled level
@@ -53,13 +53,13 @@ let vpeak  = 1e30
 let vlast  = 1e30
 let vswing = 1e30
 let vprior = 1e30
-meas tran vstart find v(vstore) at=119.5u
-meas tran rdy    find v(xdut.ready) at=119.5u
-meas tran vpeak  max v(vstore) from=120u to=150u
-meas tran vlast  avg v(vstore) from=140u to=150u
-meas tran vswing pp  v(vstore) from=140u to=150u
-meas tran vprior pp  v(vstore) from=130u to=140u
-if tlast > 149.99u
+meas tran vstart find v(vstore) at=159.5u
+meas tran rdy    find v(xdut.ready) at=159.5u
+meas tran vpeak  max v(vstore) from=160u to=190u
+meas tran vlast  avg v(vstore) from=180u to=190u
+meas tran vswing pp  v(vstore) from=180u to=190u
+meas tran vprior pp  v(vstore) from=170u to=180u
+if tlast > 189.99u
   if (vstart < 1e29) and (vpeak < 1e29) and (vlast < 1e29) and (vswing < 1e29) and (vprior < 1e29)
     if rdy gt 0.9 * vstart
       let start_v     = vstart
