@@ -17,8 +17,8 @@ xcw_tap TAP    VSS    cparasitic c=10f                                          
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-* Gates of 16 um2 in the pair and the mirror hold the knee's spread to about
-* 2 mV at the pair, 6 mV at VSTORE. The hv cascodes keep the lv pair's drains
+* Gates of 16 um2 in the pair and the mirror keep their own share of the
+* knee's spread near 2 mV at the pair, 6 mV at VSTORE. The hv cascodes keep the lv pair's drains
 * below 1.1 V.
 xm_in1  d1     VREF   ILIM   VSS    sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; offset, 16 um2
 xm_in2  d2     TAP    ILIM   VSS    sg13_lv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; matches xm_in1
