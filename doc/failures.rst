@@ -1110,3 +1110,132 @@ Cause
 
 Fix
    The powerup deck keeps the sign-off's reltol = 1e-4.
+
+8 Faults met in the limiter repair
+==================================
+
+Each fault below was met while the limiter was given a knee of its own, a
+start-up clamp and a loop row. Every figure comes from the testbench and
+corner named beside it, with the schematic limiter and the extracted core.
+Each entry gives the symptom, the cause and the fix.
+
+8.1 Start-up clamp released while O1 was still held
+---------------------------------------------------
+
+Symptom
+   In the start from 0 V on 250 uA into 1 nF (startclamp) at tt, the clamp
+   held VSTORE at 1.28 V until READY, and the rail then ran to 1.80 V and
+   swung by 138 mV at the end of the run.
+
+Cause
+   READY rises over tens of microseconds and lagged the rising rail. The
+   reset device on O1 stayed on until READY came within a threshold of
+   VSTORE, so the loop stayed off while the clamp, which followed READY
+   through its RC, had already let go. The clamp's 1 pF on READY also
+   slowed READY to about 135 us.
+
+Fix
+   Two weak hv inverters square READY into RSQ, which drives the reset
+   device and, through the RC, the clamp's switch. READY drives only their
+   gates.
+
+8.2 Rail overshoot at the clamp's release from the divider's lag
+----------------------------------------------------------------
+
+Symptom
+   With READY squared, the same start peaked at 1.63 V at tt, 23 us after
+   READY, while TAP stayed 40 mV below a third of VSTORE.
+
+Cause
+   The divider's rhigh units carry their own capacitance, so TAP lagged a
+   rail rising at 35 mV/us by more than a microsecond.
+
+Fix
+   A 200 fF MIM across the upper units of the divider carries a fast rise to
+   the pair at once. The clamp's RC was lengthened to 20 us. The peak is now
+   1.44 V at tt (startclamp).
+
+8.3 Loop gain set by the lower clamp of O1
+------------------------------------------
+
+Symptom
+   The limiter's loop with the 1 uF store had 11.5 degrees of phase margin
+   at ss_cold and 90 degrees at ff_hot, with a loop gain at 1 Hz of 1950 and
+   70. At ff_hot the knee sat 40 mV higher than at tt.
+
+Cause
+   The two diodes that stop O1 from winding down conducted at the operating
+   point. Their subthreshold current, which spreads over a decade and more
+   with the thresholds and temperature, loaded O1 and set the gain and the
+   pole there, and at ff_hot they also stopped O1 short of the driver's
+   need.
+
+Fix
+   A single long lv PMOS diode, 1/160 of the driver in W/L, sees the
+   driver's own gate-source voltage, so it carries a fixed share of the
+   driver's current at every corner. The phase margin at 250 uA is now 76
+   degrees at ss_cold, 79 at tt and 85 at ff_hot (limitloop).
+
+8.4 Loop cut at TAP read an inner positive loop
+-----------------------------------------------
+
+Symptom
+   The first loop run, cut at the pair's gate on TAP, read a loop gain of
+   -29 at 1 Hz whose phase rose with frequency.
+
+Cause
+   With TAP held by the cut, VREF's own rise with VSTORE still reaches the
+   other input, and this positive path closes through the shunt. The return
+   ratio at TAP then holds a right-half-plane pole.
+
+Fix
+   The loop is cut at the shunt's gate, through which every path from the
+   rail back to the rail runs.
+
+8.5 Operating point of the loop with an ideal current feed
+----------------------------------------------------------
+
+Symptom
+   The loop bench's operating point failed with the rail fed by an ideal
+   250 uA source, and ngspice fell back to a transient operating point.
+
+Cause
+   With an ideal current the rail is set only by the limiter's high-gain
+   loop, and Newton's method from the settled node voltages did not
+   converge.
+
+Fix
+   The rail is fed from a source behind a resistor that gives the same
+   current at the knee, as the rectifier's own output resistance does.
+
+8.6 Limiter leakage from the clamp's RC and the driver's rest current
+---------------------------------------------------------------------
+
+Symptom
+   limiter_leakage read 28.4 nA at ff_hot and 22.7 nA at tt against 20 nA.
+
+Cause
+   The knee's divider sits closer to VREF at 1.20 V than the ladder tap did,
+   so the pair's off side and with it the driver carry more at rest, and a
+   driver of eight diode units doubled it. At tt the clamp's 3 pF was still
+   charging through 10 Mohm in the measuring window.
+
+Fix
+   The driver is as wide as the diode in series with the mirror output, the
+   clamp's capacitor is 2 pF, and the carrier in the limit testbench starts
+   at 200 us with the leakage read from 180 to 200 us. The figure is 10.6 nA
+   at tt and 13.1 nA at ff_hot (limit).
+
+8.7 Knee deck stalled at the ramp's start
+-----------------------------------------
+
+Symptom
+   The knee deck stopped with "timestep too small" on the rail at 212 us,
+   where the forced rail leaves its power-on level.
+
+Cause
+   The same step collapse as in entry 7.1, on a rail forced through 1 ohm.
+
+Fix
+   The knee deck tightens the truncation tolerance (trtol = 1) and forces
+   the rail through 10 ohm, as the tester's probe does.
