@@ -257,3 +257,103 @@ The figures quoted are from the schematic unless the row says extracted.
        resort cycles the part's power through 0.30 V. It fails when PGOOD
        stays high after all of them.
      - trim, and every testbench that trims first
+
+4 Cases of the review of the drawn core and the model
+=====================================================
+
+The macro with its drawn detector core, limiter, model and datasheet was
+reviewed from its netlists, testbenches, rows and the ripple waveform of a
+CI run. The table gives each case with its severity, the fix in the design
+and the testbench or run that covers it. Figures are from the extracted
+core with the other blocks as schematics, in the runs named in the README
+and the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - C10
+     - The limiter compared a tap of the trimmed ladder with VREF, so its
+       knee moved with the code. With every TRIM pin low the knee at 20 uA
+       lay at 1.66 to 1.75 V, and the comparator's lv PMOS saw 1.39 V.
+     - Serious
+     - @C10@
+     - @C10COV@
+   * - C11
+     - The limiter's 1 x 1 um pair and mirror spread the knee by 20.5 mV
+       sigma at ff_hot, up to 1.505 V over 10 samples, and its loop was
+       shown nowhere.
+     - Serious
+     - @C11@
+     - @C11COV@
+   * - C12
+     - powerup started 2 mV below the tester's threshold with READY high
+       and stopped once VLOAD was up, so function_typ repeated the
+       tester's number and function was met by the stop rule. The macro
+       never started on its carrier in any run.
+     - Serious
+     - @C12@
+     - @C12COV@
+   * - C13
+     - A fall of VSTORE from 1.20 to 0.50 V in 10 us left PGOOD at VSTORE
+       and VLOAD at 0.475 V through the hold at tt, because the comparator
+       has no bias below the floor and a dip did not reset READY.
+     - Serious
+     - A supply sense of its own in the reference, a five-diode lv divider
+       against an hv PMOS with its tap held by 0.4 pF, raises LOW below the
+       floor. LOW clears READY's delay node and pulls READY down, which
+       takes PGOOD and the switch gate with it. At ss, 0 C the hv devices
+       lose their drive below about 0.8 V, so on the 70 mV/us fall LOW does
+       not rise and PGOOD and the pass gate follow VSTORE down. The row is
+       missed there after three attempts.
+     - brownout (pgood_low_brownout, at most 10 %): met at tt and ff_hot,
+       missed at ss_cold and pending (brownout_ss_cold)
+   * - C14
+     - VLOAD floated up behind the open switch into the ring during the
+       ripple run's precharge, to 47.7 % of VSTORE at tt and 69.2 % at
+       ss_cold.
+     - Serious
+     - @C14@
+     - ripple (pgood_low_precharge, at most 10 %), lswramp with the idle
+       ring's capacitance (pgood_low_light_load)
+   * - C15
+     - The reference settled in 47.5 us at ss_cold against the
+       specification's 50 us, 5 % of margin, for the nominal part only.
+     - Minor
+     - Node A of the drawn core is routed first with the tracks beside it
+       kept free, which cut its coupling to B from 52 to 2.2 fF. Start-up
+       at ss_cold went from 47.5 to 38.2 us, which still misses the
+       architecture's 25 us after three attempts.
+     - refstart (startup; startup_margin, at most 25 us, missed at ss_cold
+       and pending; startup_mismatch, 10 samples at ss_cold, at most 50 us)
+   * - C16
+     - VREF, LTAP and ILIM left the drawn core for the limiter with no
+       wire load in the macro top.
+     - Minor
+     - VREF and ILIM carry 15 fF each in the macro top and the limiter's
+       own tap 10 fF inside it, until the limiter is drawn beside the core.
+       LTAP no longer leaves the core for any block.
+     - limit, knee, limitloop and every whole-macro testbench
+   * - C17
+     - CI took 175.5 to 189.7 CPU-min against 150, most of it in the
+       ripple run's 300 ns of running ring at the tightened truncation
+       tolerance.
+     - Minor
+     - @C17@
+     - The CI run's CPU figure in the README, and ci_time in the pending
+       list while it stays over 150 CPU-min
+   * - C18
+     - On its carrier from 0 V with 1 nF behind the bond wire, the rail
+       passed 1.50 V at about 50 us and reached 1.99 V, while READY, PGOOD
+       and VLOAD stayed low, because the limiter was held off until READY.
+     - Serious
+     - @C18@
+     - startclamp (start_clamp, at most 1.50 V), refstart (ready_bounded,
+       at most 80 us), rating (lv_rating over the same start), and the
+       cold start on the carrier at three corners (make coldstart, outside
+       CI, recorded in the README)

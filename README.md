@@ -11,7 +11,7 @@ VLOAD. It has no clock and no register.
  source -> coil Q = 30) -> RFP/RFN -> rect --+-- VSTORE pad ----------- 1 uF store
                                              |                          (off chip)
                                              +-- array   hv NMOS capacitors, NQS channel ESR
-                                             +-- limit   hv shunt, knee near 1.45 V on a ladder tap
+                                             +-- limit   hv shunt, knee near 1.40 V on its own divider
                                              +-- core    vref + ladder + comp (drawn)  --> PGOOD
                                              |           TRIM[4:0] from a fuse bank on VSTORE
                                              +-- lsw     hv PMOS, READY-gated soft start
@@ -107,11 +107,11 @@ generators; every other block is simulated as its schematic.
 |--------|----------------------|--------------------------------------------------------------------------|
 | rect   | circuits/rect.sp     | Four-stage cross-coupled lv rectifier, NMOS in isolated p-wells           |
 | array  | circuits/array.sp    | About 200 pF of long-gate hv NMOS capacitors, contacted on one side      |
-| limit  | circuits/limit.sp    | hv shunt limiter, an lv pair comparing LTAP with VREF on its own bias sink |
-| vref   | circuits/vref.sp     | Subthreshold MOS reference (0.47 V), bias sinks and READY                 |
+| limit  | circuits/limit.sp    | hv shunt limiter on a divider of its own against VREF, with a start-up clamp |
+| vref   | circuits/vref.sp     | Subthreshold MOS reference (0.47 V), bias sinks, READY and supply sense   |
 | ladder | circuits/ladder.sp   | rhigh ladder, 5-bit trim, TRIM keepers cleared until READY, hysteresis   |
 | comp   | circuits/comp.sp     | Comparator behind hv cascodes, READY-gated PGOOD with active pull-down    |
-| lsw    | circuits/lsw.sp      | 700 um hv PMOS switch, gate held to VSTORE by a MIM, rhigh soft start    |
+| lsw    | circuits/lsw.sp      | 700 um hv PMOS switch, rhigh soft start, VLOAD held low while it is open |
 | core   | circuits/core.sp     | The drawn detector cell: vref, ladder and comp                           |
 | top    | circuits/pop_rail.sp | The macro top with the ports below                                       |
 | model  | model/pop_rail.va    | Verilog-A model of the macro, fitted at each corner by the model testbench |
@@ -198,8 +198,9 @@ time. While designing, one bench at one corner is run with
 `make sim BENCH=hyst CORNER=tt`. Outside CI, `make offset` measures the
 comparator's offset over 40 mismatch samples a corner, `make crossings`
 runs each block's shortest testbench at the crossings of the specified
-ranges (doc/crossings.rst) and `make limitstep` runs the limiter's
-settling at 0 dBm.
+ranges (doc/crossings.rst), `make limitstep` runs the limiter's
+settling at 0 dBm and `make coldstart` starts the whole macro from 0 V on
+its carrier at the three corners (about three CPU-hours a corner).
 
 ## 5 Run times
 
