@@ -11,8 +11,8 @@ namespace eval ::poprail::powerup {
     variable alone   0.005     ;# V, least rise on the carrier alone before PGOOD
     variable store   50e-9     ;# F, bench store
     variable hold    0.05      ;# V, precharge level below the start
-    variable settle  100e-6    ;# s, end of the hold below the start
-    variable charge  120e-6    ;# s, carrier start
+    variable settle  200e-6    ;# s, end of the hold below the start
+    variable charge  220e-6    ;# s, carrier start
     variable lift    0.5e-6    ;# s, charger ramp from the start to its last level
     variable open    1.0e-6    ;# s, charger opens this long after the carrier starts
     variable read    8e-6      ;# s, VLOAD read this long after PGOOD rises
@@ -22,7 +22,9 @@ namespace eval ::poprail::powerup {
 }
 
 # The bench charger takes the store to 50 mV below the start in 20 us with
-# the carrier off and holds it there until the reference has settled. It then
+# the carrier off and holds it there until the reference has settled and
+# READY is up. At ss_cold READY is up only about 100 us into that hold, so
+# the hold lasts 180 us. It then
 # raises the store to 40 mV below the threshold found on the detector alone,
 # where the carrier starts at -10 dBm with PGOOD low. With the carrier on, the
 # charger lifts the store to 7 mV below that threshold and opens, so that the

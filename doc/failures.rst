@@ -1161,3 +1161,23 @@ Cause
 Fix
    The testbench raises itl1 to 500, and the operating point converges
    directly at every corner.
+
+10.3 READY still rising as the carrier started at ss_cold
+---------------------------------------------------------
+
+Symptom
+   The powerup testbench that starts the carrier 40 mV below the found
+   threshold stopped at ss_cold with "READY was low when the carrier
+   started". READY read 0.94 V at 120 us against the 0.955 V that the
+   check asks for, with VSTORE at 1.062 V.
+
+Cause
+   The store is now held 90 mV below the threshold (1.012 V at ss_cold)
+   while the reference settles, not 52 mV below it as before. READY began
+   to rise only about 60 us into that hold and took some 50 us to reach
+   VSTORE, so it was still rising at 120 us.
+
+Fix
+   The hold lasts 180 us and the carrier starts at 220 us. The carrier-off
+   part of the run takes about two steps a microsecond, so the longer hold
+   costs no measurable time.
