@@ -23,19 +23,19 @@ namespace eval ::poprail::powerup {
 
 # The bench charger takes the store to 50 mV below the start in 20 us with
 # the carrier off and holds it there until the reference has settled and
-# READY is up. At ss_cold READY is up only about 100 us into that hold, so
-# the hold lasts 180 us. It then
-# raises the store to 40 mV below the threshold found on the detector alone,
-# where the carrier starts at -10 dBm with PGOOD low. With the carrier on, the
-# charger lifts the store to 7 mV below that threshold and opens, so that the
-# carrier alone charges the last few millivolts, the latency and the run
-# after PGOOD. The charger's switch is 1 ohm, so the store follows its
-# ramp within 50 ns. The array's NQS model cannot start from an operating
-# point at a charged rail, so the whole run starts from 0 V. The 50 nF bench
-# store makes VSTORE climb at about 0.7 mV/us, so the PGOOD edge reads the
-# threshold plus about 1.5 mV of latency. The run integrates by the
-# trapezoidal rule in place of the sign-off's gear, because it takes about a
-# third fewer steps a carrier cycle for the same charge into the store.
+# READY is up, which at ss_cold takes about 100 us of the 180 us hold. It
+# then raises the store to 40 mV below the threshold found on the detector
+# alone, where the carrier starts at -10 dBm with PGOOD low. With the carrier
+# on, the charger lifts the store to 7 mV below that threshold and opens, so
+# that the carrier alone charges the last few millivolts, the latency and
+# the run after PGOOD. The charger's switch is 1 ohm, so the store follows
+# its ramp within 50 ns. The array's NQS model cannot start from an
+# operating point at a charged rail, so the whole run starts from 0 V. The
+# 50 nF bench store makes VSTORE climb at about 0.7 mV/us, so the PGOOD edge
+# reads the threshold plus about 1.5 mV of latency. The run integrates by
+# the trapezoidal rule in place of the sign-off's gear, because it takes
+# about a third fewer steps a carrier cycle for the same charge into the
+# store.
 proc ::poprail::powerup::body {code start last} {
     variable hold
     variable settle
