@@ -7,7 +7,7 @@ package require poprail
 
 namespace eval ::poprail::powerup {
     variable below   0.040     ;# V, store below the found threshold as the carrier starts
-    variable release 0.007     ;# V, charger's last level below the found threshold
+    variable release 0.006     ;# V, charger's last level below the found threshold
     variable alone   0.005     ;# V, least rise on the carrier alone before PGOOD
     variable store   50e-9     ;# F, bench store
     variable hold    0.05      ;# V, precharge level below the start
@@ -15,7 +15,7 @@ namespace eval ::poprail::powerup {
     variable charge  220e-6    ;# s, carrier start
     variable lift    0.5e-6    ;# s, charger ramp from the start to its last level
     variable open    1.0e-6    ;# s, charger opens this long after the carrier starts
-    variable read    8e-6      ;# s, VLOAD read this long after PGOOD rises
+    variable read    6e-6      ;# s, VLOAD read this long after PGOOD rises
     variable chunk   0.25e-6   ;# s, carrier run between checks
     variable count   120       ;# checks at most
     variable settled 0.020     ;# V, VSTORE - VLOAD of a closed switch
@@ -26,7 +26,7 @@ namespace eval ::poprail::powerup {
 # READY is up, which at ss_cold takes about 100 us of the 180 us hold. It
 # then raises the store to 40 mV below the threshold found on the detector
 # alone, where the carrier starts at -10 dBm with PGOOD low. With the carrier
-# on, the charger lifts the store to 7 mV below that threshold and opens, so
+# on, the charger lifts the store to 6 mV below that threshold and opens, so
 # that the carrier alone charges the last few millivolts, the latency and
 # the run after PGOOD. The charger's switch is 1 ohm, so the store follows
 # its ramp within 50 ns. The array's NQS model cannot start from an
@@ -48,7 +48,7 @@ proc ::poprail::powerup::body {code start last} {
         @CHARGE@ $charge @LIFTED@ [expr {$charge + $lift}] @STORE@ $store \
         @OPEN@ [expr {$charge + $open}] @OFF@ [expr {$charge + $open + 10e-9}] \
         @TRIM@ [::poprail::bench::trim_lines $code vstore]] {
-.option klu method=trap
+.option klu method=trap trtol=20
 vsourcep emfp   0 sin(0 0.1 900meg @CHARGE@)
 vsourcen emfn   0 sin(0 -0.1 900meg @CHARGE@)
 rsourcep emfp   srcp 25

@@ -23,9 +23,10 @@ here come from the schematic runs listed in the README.
      - PGOOD measured the detector's delay, not its threshold, when VSTORE
        climbed at 70 mV/us on the array alone.
      - Serious
-     - The powerup command charges a 5 nF bench store behind the bond wire
-       from 25 mV below the threshold found at the corner, so VSTORE climbs at
-       about 5 mV/us. The detector latency is printed by hyst.
+     - The powerup command first charged a 5 nF bench store behind the bond
+       wire from 25 mV below the threshold found at the corner. It now lets
+       the carrier charge a 50 nF store through the threshold at about
+       0.7 mV/us (case C12 below). The detector latency is printed by hyst.
      - powerup (function_typ, function), hyst.latency_us
    * - R2
      - PGOOD could rise during the reference's start-up, and leakage cannot
@@ -297,8 +298,16 @@ and the pending list.
        tester's number and function was met by the stop rule. The macro
        never started on its carrier in any run.
      - Serious
-     - @C12@
-     - @C12COV@
+     - powerup starts the carrier 40 mV below the threshold found on the
+       detector alone, with PGOOD low and READY up. The bench charger lifts
+       the store to 6 mV below it with the carrier on and opens, and no
+       figure is printed unless the carrier alone has charged at least
+       5 mV when PGOOD rises. VLOAD is read 6 us after the PGOOD edge, with
+       the carrier on and 100 kohm on VLOAD, which covers the slowest soft
+       start (4.2 us at ss_cold). The cold start on the carrier from 0 V is
+       a make target outside CI.
+     - powerup (function_typ, function) at three corners with the tests of
+       its checks, and the cold start (make coldstart, outside CI)
    * - C13
      - A fall of VSTORE from 1.20 to 0.50 V in 10 us left PGOOD at VSTORE
        and VLOAD at 0.475 V through the hold at tt, because the comparator
@@ -318,7 +327,10 @@ and the pending list.
        ripple run's precharge, to 47.7 % of VSTORE at tt and 69.2 % at
        ss_cold.
      - Serious
-     - @C14@
+     - A 7 pF MIM from VLOAD to VSS divides the pass device's 0.3 to 0.4 pF
+       of coupling down to about 5 %, and a 2/1 um hv NMOS gated by the
+       pass gate drains VLOAD while the switch is open and is off once it
+       closes, so it draws nothing with the switch on.
      - ripple (pgood_low_precharge, at most 10 %), lswramp with the idle
        ring's capacitance (pgood_low_light_load)
    * - C15
