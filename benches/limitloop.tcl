@@ -36,12 +36,13 @@ proc loop_deck {name cells body nodesets} {
 }
 
 # The macro fed from a source behind a resistor that gives the rectifier's
-# current at the knee, with its output resistance in place of an ideal
-# current source so that the operating point converges. The array is on
-# chip and the bond wire and store off chip, carrier off, 100 kohm on VLOAD,
-# code 16. The loop is cut at the gate of the shunt xm_sh, through which every
-# path from the rail back to the rail runs, by a zero-volt source in series and a current into the cut (Middlebrook's
-# double injection).
+# current at the knee. The resistor stands for the rectifier's own output
+# resistance, because with an ideal current the operating point does not
+# converge. The array is on chip and the bond wire and store off chip,
+# carrier off, 100 kohm on VLOAD, code 16. The loop is cut at the gate of
+# the shunt xm_sh, through which every path from the rail back to the rail
+# runs, by a zero-volt source in series and a current into the cut
+# (Middlebrook's double injection).
 proc loop_body {current} {
     global knee drop
     set feed [expr {$knee + $drop}]
