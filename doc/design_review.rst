@@ -283,15 +283,26 @@ and the pending list.
        knee moved with the code. With every TRIM pin low the knee at 20 uA
        lay at 1.66 to 1.75 V, and the comparator's lv PMOS saw 1.39 V.
      - Serious
-     - @C10@
-     - @C10COV@
+     - The limiter compares TAP, a third of VSTORE on a divider of its own
+       (3 Mohm rhigh units, about 41 nA at 1.20 V), with VREF, so no TRIM
+       code moves its knee, near 1.41 V at 250 uA. LTAP no longer leaves
+       the core.
+     - knee (limiter_knee_open, every TRIM pin open, at most 1.50 V) and
+       trim (limiter_knee at the trimmed code of 40 samples), limit
+       (limiter_quiescent, limiter_leakage), rating
    * - C11
      - The limiter's 1 x 1 um pair and mirror spread the knee by 20.5 mV
        sigma at ff_hot, up to 1.505 V over 10 samples, and its loop was
        shown nowhere.
      - Serious
-     - @C11@
-     - @C11COV@
+     - The input pair and mirror are 4/4 um, a 200 fF MIM carries a fast
+       rise of the rail across the divider to the pair, and the load on O1
+       is a long lv diode at 1/160 of the driver's W/L, which sets the
+       loop's gain and pole at every corner.
+     - trim (limiter_knee, 40 samples at each corner, at most 1.50 V),
+       limitloop (limiter_loop, phase margin at 250 and 30 uA with the
+       array, bond wire and 1 uF store, at least 45 degrees), make
+       limitstep
    * - C12
      - powerup started 2 mV below the tester's threshold with READY high
        and stopped once VLOAD was up, so function_typ repeated the
@@ -364,7 +375,12 @@ and the pending list.
        passed 1.50 V at about 50 us and reached 1.99 V, while READY, PGOOD
        and VLOAD stayed low, because the limiter was held off until READY.
      - Serious
-     - @C18@
+     - A start-up clamp (an hv PMOS switch and an lv PMOS diode from
+       VSTORE onto the shunt's gate) limits the rail from 0 V without the
+       reference. It is held until READY, squared by two inverters, and
+       about 20 us more, so the loop has taken over when it lets go. READY
+       comes at most 80 us after VSTORE passes 0.80 V on a 3 us ramp to
+       1.45 V.
      - startclamp (start_clamp, at most 1.50 V), refstart (ready_bounded,
        at most 80 us), rating (lv_rating over the same start), and the
        cold start on the carrier at three corners (make coldstart, outside
