@@ -291,6 +291,31 @@ Result
    NQS card keeps its channel charge inside the device, where no .ic
    reaches it.
 
+Attempt 10: ripple at the default tolerance with the VLOAD hold-down
+--------------------------------------------------------------------
+
+Tried
+   The load switch now carries a 7 pF MIM and a hold-down NMOS on VLOAD,
+   which changes the node at which the stall of attempt 3 began as the
+   switch closed in the precharge. The ripple deck was run without
+   trtol = 1 at the three corners on the macro with the repaired limiter,
+   supply sense and switch.
+
+Figure
+   ff_hot passed the precharge and ran the ring for 4.7 CPU-min before it
+   was stopped. tt and ss_cold stopped at 71.9 us with "timestep too
+   small" in the same well diode (xdut.xrect.xiso1.xdpwdnw), as PGOOD rose
+   in the precharge.
+
+Run
+   build/sim/ripplet7_tt, build/sim/ripplet7_ss_cold and
+   build/sim/ripplet7_ff_hot of the integration checkout, 2026-12-25, a
+   copy of the ripple bench without trtol = 1.
+
+Result
+   Not kept. The stall moved from ff_hot to tt and ss_cold, so the ripple
+   deck keeps trtol = 1.
+
 3 Results
 =========
 
