@@ -82,6 +82,17 @@ Notes on the table, from the same run unless named:
   by LVS, and the rectifier fault (every coupling capacitor at 0.1 pF) on
   model_current, while the model refitted to the faulty rectifier still
   agrees with it.
+- function_typ and function come from the powerup testbench. The trim
+  search first finds the rising threshold on the detector alone. The bench
+  charger holds the 50 nF store 40 mV below it, where the carrier starts
+  at -10 dBm with PGOOD low, lifts it to 6 mV below with the carrier on and
+  opens. The carrier alone then charges the store through the threshold at
+  about 0.7 mV/us, and no figure is printed if PGOOD rises before it has
+  charged 5 mV. function_typ is VSTORE at PGOOD's rising edge, which is the
+  threshold plus the rise during the detector's latency (about 1.6 mV, the
+  slope times 2.1 to 2.6 us). function is VLOAD 6 us after that edge, with
+  the carrier still on and 100 kohm on VLOAD, which covers the slowest soft
+  start (4.2 us at ss_cold).
 - limiter_current is negative because above its knee the limiter sinks
   more than the carrier delivers into a rail held at 1.50 V.
 - The model's charge of the 1 uF store from 0 V reaches PGOOD after 28.9 ms
