@@ -1418,7 +1418,11 @@ Cause
    stall either. It is the same collapse as in entries 1.6 and 7.1.
 
 Fix
-   None yet. pgood_low_slow_charge is unmeasured at ss_cold.
+   None in the reference. On the macro with the limiter's divider and the
+   switch's VLOAD hold-down merged in, the same ramp runs at ss_cold and
+   pgood_low_slow_charge reads 0.306 % (run rampup60_ss of the integration
+   checkout, 2026-12-25). The cause is not found, so the stall stands in
+   the pending list (step_stall).
 
 10 Faults met in the switch and powerup repairs
 ===============================================
