@@ -110,7 +110,8 @@ proc ::poprail::powerup::run_to {session until} {
     $send $session "tran 10n $horizon 0 0.5u uic"
     set risen [::poprail::spice::advance $session {v(pgood) v(vstore)} \
         $chunk $::poprail::powerup::count ::poprail::powerup::risen]
-    set end [expr {$risen + $read}]
+    # Two grid steps past the read, because the written grid is cut at the end
+    set end [expr {$risen + $read + 20e-9}]
     ::poprail::powerup::run_to $session $end
     set path [file join $folder powerup.txt]
     $send $session "linearize v(vstore) v(pgood) v(vload) v(xdut.ready)"

@@ -80,3 +80,29 @@ Run
 Result
    Not kept. It would bring the tt run to about 27 CPU-min, still over the
    budget, and the whole testbench was not run with it at any corner.
+
+Attempt 3: a shorter read and a looser truncation tolerance
+===========================================================
+
+Tried
+   The whole testbench with trtol = 20 on the carrier (attempt 2), the
+   charger's last level at 6 mV in place of 7 mV below the found threshold,
+   and VLOAD read 6 us in place of 8 us after the PGOOD edge, which still
+   covers the slowest soft start of attempt 1 (4.22 us at ss_cold).
+
+Figure
+   At tt the run took 1287.3 CPU-s (1283.2 s user, 4.1 s system) against
+   2275 CPU-s. The carrier alone charged 7.69 mV to the edge, which came at
+   1.1004 V against 1.1007 V, and VLOAD read 1.1030 V 5.9 us after it. The
+   run then stopped without its figures, because the read fell a few
+   nanoseconds past the last point of the written 10 ns grid. The run now
+   goes on two grid steps past the read.
+
+Run
+   build/sim/powerup_fast_tt of the integration checkout, 2026-12-25,
+   `signoff sim signoff/pop_rail.toml powerup`; the figures were read from
+   its written waveform.
+
+Result
+   Kept. ss_cold and ff_hot were run only in CI.
+
