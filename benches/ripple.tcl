@@ -7,7 +7,7 @@ package require poprail
 
 namespace eval ::poprail::ripple {
     variable rail    1.20      ;# V, pre-charged rail
-    variable start   25e-6     ;# s, PGOOD latency and soft start after READY
+    variable start   60e-6     ;# s, PGOOD latency and soft start after READY
     variable enable  100e-9    ;# s, ring enable after the precharge switch opens
     variable after   300e-9    ;# s, run after the enable
     variable edge    100e-12   ;# s, enable edge

@@ -1494,3 +1494,90 @@ Fix
    The hold lasts 180 us and the carrier starts at 220 us. The carrier-off
    part of the run takes about two steps a microsecond, so the longer hold
    costs no measurable time.
+
+11 Faults met in joining the repairs
+====================================
+
+Each fault below was met in the first CI run of the macro with the
+limiter, supply-sense and switch repairs together (clean clone of f9180fe,
+2026-12-25, extracted core). Each entry gives the symptom, the cause and
+the fix.
+
+11.1 Well-diode stalls in the whole-macro testbenches
+-----------------------------------------------------
+
+Symptom
+   powerup at ss_cold stopped at 10.3 us, rampup and rampleak at ff_hot on
+   their 10 ms ramp at 7.08 ms, each with "timestep too small" in the
+   rectifier's first-stage well diode (xdut.xrect.xiso1.xdpwdnw), and the
+   ripple run at ss_cold at 95.95 us on node srcn of the source. Each of
+   these had run on the macro before the repairs.
+
+Cause
+   The same collapse as in entries 1.6, 7.1 and 9.9, met at new places
+   once the start-up clamp, the supply sense and the VLOAD hold-down
+   changed the macro's edges. Its trigger was not isolated. Node srcn and
+   the well's rail V1 carry no capacitance of their own besides the
+   junction.
+
+Fix
+   Every sign-off simulation of the macro adds 1 fF from each node to
+   ground (cshunt = 1e-15 in the sign-off options), far below the wire
+   loads already estimated. With it the four runs pass their stall points
+   (rampup and rampleak at ff_hot read 0.056 %, runs build/cs of the
+   integration checkout).
+
+11.2 Ring enabled before the switch had closed
+----------------------------------------------
+
+Symptom
+   With the stall gone, the ripple run at ss_cold stopped without figures
+   because VLOAD was still low at the ring's enable. PGOOD rose only at
+   95.8 us.
+
+Cause
+   The precharge ends 25 us after READY's time on the tester's power-up,
+   where VSTORE is forced within 10 us. In the macro the store charges
+   through 10 ohm and the bond wire in about 40 us, so VSTORE passes the
+   detector's floor later, and READY, bounded at up to 80 us after the
+   floor, comes later than on the tester.
+
+Fix
+   The precharge now runs 60 us past READY's time on the tester. It costs
+   a few hundred time steps, because the ring is idle then.
+
+11.3 A trim search misled by a clear at 0.76 V
+----------------------------------------------
+
+Symptom
+   The trim run of sample 3 at ss_cold chose code 27, whose threshold at
+   27 C is 1.0717 V, and stopped when it read the trimmed threshold 28 mV
+   below its target.
+
+Cause
+   PGOOD did not read low after the clears at 0.88 and 0.80 V, so the
+   tester cleared at 0.76 V. That level lies at the supply sense's slow
+   trip at ss, 0 C, so READY fell and its delay restarted, PGOOD stayed low
+   through the next probes and the search moved toward the lower
+   thresholds.
+
+Fix
+   After a clear below the top level the tester holds the part at 0.88 V
+   for READY's own time at the corner, as after a power cycle, before the
+   next probe.
+
+11.4 powerup's read past the end of its grid
+--------------------------------------------
+
+Symptom
+   A powerup run with the read 6 us after the PGOOD edge stopped without
+   figures: the read time lay a few nanoseconds past the last point of its
+   written waveform.
+
+Cause
+   The run ends 6 us after the check that sees PGOOD high, and the written
+   10 ns grid is cut at that end. When the edge falls right at a check,
+   the read lands inside the last grid step.
+
+Fix
+   The run goes on two grid steps past the read.

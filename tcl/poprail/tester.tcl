@@ -269,26 +269,42 @@ proc ::poprail::tester::clear {session folder} {
     if {[dict get $state($session) powered] && ![dict get $state($session) high]} {
         return
     }
+    set top [lindex $clears 0]
     foreach level $clears {
         run $session $folder [list $level $fast $level settle]
         if {![dict get $state($session) high]} {
+            # A clear below the top level can trip the supply sense at ss,
+            # 0 C, which restarts READY's delay and holds PGOOD low through
+            # the next probe, so the part waits for READY as after a power
+            # cycle.
+            if {$level != $top} {
+                run $session $folder [restart_moves $session $top]
+            }
             return
         }
     }
 
     # power cycle: READY falls and pulls PGOOD low, then the part comes up
-    # at the top clear level, which lies below the threshold, and is held
-    # for READY's own time at this corner
-    set top [lindex $clears 0]
-    set moves [list $off $fast $off settle $top $fast]
+    # at the top clear level, which lies below the threshold
+    run $session $folder [concat [list $off $fast $off settle] [restart_moves $session $top]]
+    if {[dict get $state($session) high]} {
+        error "PGOOD was still high after the clear at [lindex $clears end] V and a power cycle"
+    }
+}
+
+# Moves to the top clear level and a hold there for READY's own time at
+# this corner.
+proc ::poprail::tester::restart_moves {session top} {
+    variable state
+    variable fast
+    variable settle
+    variable after
+    set moves [list $top $fast]
     set hold [expr {[dict get $state($session) ready] + $after}]
     for {set time 0.0} {$time < $hold} {set time [expr {$time + $settle}]} {
         lappend moves $top settle
     }
-    run $session $folder $moves
-    if {[dict get $state($session) high]} {
-        error "PGOOD was still high after the clear at [lindex $clears end] V and a power cycle"
-    }
+    return $moves
 }
 
 # Moves that bring VSTORE to 'start' for a slow ramp. The last 20 mV are
