@@ -35,7 +35,9 @@ namespace eval ::poprail::powerup {
 # reads the threshold plus about 1.5 mV of latency. The run integrates by
 # the trapezoidal rule in place of the sign-off's gear, because it takes
 # about a third fewer steps a carrier cycle for the same charge into the
-# store.
+# store. Every node carries 1 fF to ground, because the time step
+# stalled in the rectifier's well diode at ss_cold without it (design
+# faults, entry 11.1).
 proc ::poprail::powerup::body {code start last} {
     variable hold
     variable settle
@@ -48,7 +50,7 @@ proc ::poprail::powerup::body {code start last} {
         @CHARGE@ $charge @LIFTED@ [expr {$charge + $lift}] @STORE@ $store \
         @OPEN@ [expr {$charge + $open}] @OFF@ [expr {$charge + $open + 10e-9}] \
         @TRIM@ [::poprail::bench::trim_lines $code vstore]] {
-.option klu method=trap trtol=20
+.option klu method=trap trtol=20 cshunt=1e-15
 vsourcep emfp   0 sin(0 0.1 900meg @CHARGE@)
 vsourcen emfn   0 sin(0 -0.1 900meg @CHARGE@)
 rsourcep emfp   srcp 25

@@ -32,8 +32,7 @@ proc ::poprail::rampup::pins {mode code} {
     }
 }
 
-# The macro with the carrier off, charged from 0 V through the bond wire. The
-# time step is held under a thousandth of the ramp.
+# The macro with the carrier off, charged from 0 V through the bond wire.
 proc ::poprail::rampup::body {pins ramp} {
     variable supply
     return [::poprail::bench::supplied_body [list 0 0 $ramp $supply] $pins]
@@ -55,7 +54,10 @@ proc ::poprail::rampup::early {name pins ramp folder hold} {
     set send ::poprail::spice::send
     $send $session "save v(vstore) v(pgood) v(vload)"
     $send $session "stop when time > $ramp"
-    $send $session "tran [expr {$ramp / 1e4}] [expr {10 * $ramp + 1e-3}] 0 [expr {$ramp / 1e3}] uic"
+    # The time step is held under a ten-thousandth of the ramp, because at a
+    # thousandth it stalled in the rectifier's well diode on the 10 ms ramp at
+    # ff_hot (design faults, entry 11.1).
+    $send $session "tran [expr {$ramp / 1e4}] [expr {10 * $ramp + 1e-3}] 0 [expr {$ramp / 1e4}] uic"
     if {$hold} {
         ::poprail::spice::advance $session {v(pgood) v(vstore) v(vload)} $chunk $count ::poprail::rampup::started
     }

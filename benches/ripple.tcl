@@ -22,13 +22,15 @@ namespace eval ::poprail::ripple {
 # then the switch opens and the ring is enabled. The whole run starts from
 # 0 V because the array's NQS model cannot start from an operating point at
 # a charged rail. The time step stalls at PGOOD's rise in the precharge with
-# the default truncation tolerance, so it is tightened.
+# the default truncation tolerance, so it is tightened. Every node carries
+# 1 fF to ground, because it stalled on the source's node at ss_cold
+# without it (design faults, entry 11.1).
 proc ::poprail::ripple::body {code open on} {
     variable rail
     variable edge
     return [string map [list @RAIL@ $rail @OPEN@ $open @OFF@ [expr {$open + 10e-9}] \
         @ON@ $on @HIGH@ [expr {$on + $edge}] @TRIM@ [::poprail::bench::trim_lines $code vstore]] {
-.option trtol=1 klu
+.option trtol=1 klu cshunt=1e-15
 vsource  src    0 0
 rsourcep src    srcp 25
 rsourcen src    srcn 25

@@ -1521,11 +1521,16 @@ Cause
    junction.
 
 Fix
-   Every sign-off simulation of the macro adds 1 fF from each node to
-   ground (cshunt = 1e-15 in the sign-off options), far below the wire
-   loads already estimated. With it the four runs pass their stall points
-   (rampup and rampleak at ff_hot read 0.056 %, runs build/cs of the
-   integration checkout).
+   The powerup and ripple decks add 1 fF from each node to ground
+   (cshunt = 1e-15), far below the wire loads already estimated, and pass
+   their stall points with it. The rampup decks hold their time step under
+   a ten-thousandth of the ramp in place of a thousandth, and then run at
+   every corner and ramp (runs build/cs/rampup_ms_* and rampleak_ms of the
+   integration checkout). The shunt did not serve there: with it the 10 ms
+   ramp at ff_hot ran, but the 60 ms ramp stalled at tt and ss_cold. Set
+   for every simulation, the shunt also stalled the trim run of sample 3 at
+   ss_cold at node vstore as it cleared at 0 C, so the other decks keep
+   none. The trigger stays unknown (step_stall in the pending list).
 
 11.2 Ring enabled before the switch had closed
 ----------------------------------------------
