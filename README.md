@@ -102,6 +102,11 @@ Notes on the table, from the same run unless named:
 - The comparator's input offset is 2.06 mV sigma at worst (ss_cold, 40
   samples, `make offset`, schematic), and comparator_margin holds three
   times its 3 sigma.
+- The cold start on the carrier from 0 V with 1 nF behind the bond wire
+  (make coldstart) was stopped after 46 to 52 us of carrier at the three
+  corners, before READY had risen. The start-up clamp held the rail at or
+  below 1.223 V up to then (datasheet, section 5.5), but the start through
+  PGOOD is not shown yet and stands in `signoff/pending`.
 - Each block's shortest testbench meets its rows at the crossings of the
   specified ranges (doc/crossings.rst, `make crossings` of 2026-12-25).
 
