@@ -109,7 +109,10 @@ proc ::poprail::powerup::run_to {session until} {
     $send $session "save v(vstore) v(pgood) v(vload) v(xdut.ready)"
     $send $session "stop when time > [expr {$charge - $chunk}]"
     set horizon [expr {$charge + ($::poprail::powerup::count + 2) * $chunk + $read}]
-    $send $session "tran 10n $horizon 0 0.5u uic"
+    # The time step is held under 50 ns, because at 0.5 us it stalled in the
+    # rectifier's well diode during the carrier-off hold at ss_cold (design
+    # faults, entry 11.1). The carrier's own steps are far shorter.
+    $send $session "tran 10n $horizon 0 50n uic"
     set risen [::poprail::spice::advance $session {v(pgood) v(vstore)} \
         $chunk $::poprail::powerup::count ::poprail::powerup::risen]
     # Two grid steps past the read, because the written grid is cut at the end

@@ -367,7 +367,12 @@ and the pending list.
        ripple run's 300 ns of running ring at the tightened truncation
        tolerance.
      - Minor
-     - @C17@
+     - The ripple run keeps trtol = 1, because its time step still stalls
+       in the rectifier's well diode without it at some corner (attempts 9
+       and 10 on the CI time). powerup's carrier runs at trtol = 20 with
+       the VLOAD read 6 us after PGOOD, 21.5 against 37.9 CPU-min at tt.
+       The repairs add the carrier-driven powerup and the knee read of
+       every trim sample, so CI stays over its budget (282.7 CPU-min in the CI run of cce7a70).
      - The CI run's CPU figure in the README, and ci_time in the pending
        list while it stays over 150 CPU-min
    * - C18

@@ -1531,6 +1531,10 @@ Fix
    for every simulation, the shunt also stalled the trim run of sample 3 at
    ss_cold at node vstore as it cleared at 0 C, so the other decks keep
    none. The trigger stays unknown (step_stall in the pending list).
+   In the next CI run the powerup deck, shunt and all, stopped at ss_cold
+   at 38 us in the carrier-off hold (clean clone of cce7a70), so its time
+   step is now held under 50 ns, with which the runs at the three corners
+   passed that hold (build/cs/pu50 of the integration checkout).
 
 11.2 Ring enabled before the switch had closed
 ----------------------------------------------
