@@ -390,3 +390,9 @@ and the pending list.
        at most 80 us), rating (lv_rating over the same start), and the
        cold start on the carrier at three corners (make coldstart, outside
        CI, recorded in the README)
+   * - C19
+     - The trim's 50 mV/us clear to 0.88 V drops READY on fs parts, and the
+       brown-out miss reaches ss at 27 C. The documents said neither.
+     - Minor
+     - None in the circuit. The documents state both.
+     - pending (sense_fast_dip, pgood_low_brownout)

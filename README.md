@@ -87,7 +87,9 @@ Notes on the table, from the same run unless named:
   macro, whose powerup run at ss_cold stopped on a time-step stall, so
   function has no figure there (section 5). pgood_low_brownout and
   startup_margin are missed at ss_cold and stand in `signoff/pending`. Every
-  other row is met. The drawn core
+  other row is met. pgood_low_rising is measured on ramps from 0 V. On the
+  return from the fast fall of pgood_low_brownout at ss_cold, PGOOD and
+  VLOAD are high. The drawn core
   passes DRC in the kit's deck and matches LVS, its own rows
   (hysteresis_core and pgood_single_edge, signoff/core.toml) are met at the
   three corners, and the project's rule script (LU.b and the wide-metal
